@@ -1,0 +1,22 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := ref inj opamp cbank cclamp switches shf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and one-second bursts of runs fail without the memory undo
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< >/dev/null
+	@test -s $@
+
+clean:
+	rm -rf build
