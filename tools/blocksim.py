@@ -50,6 +50,7 @@ def main():
     run = pathlib.Path(args.out or ROOT / "build/blocksim" / deck.stem / args.corner)
     run.mkdir(parents=True, exist_ok=True)
     init = [f"osdi {kit}/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
+    init += [f"osdi {path}" for path in sorted((ROOT / "build/osdi").glob("*.osdi"))]
     init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + init
     (run / ".spiceinit").write_text("\n".join(init) + "\n")
     text = deck.read_text().replace("$ROOT", str(ROOT))
