@@ -20,3 +20,7 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
