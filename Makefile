@@ -3,12 +3,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
+include mk/parts.mk
+
 CELLS := ref inj opamp cbank cclamp switches shf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists pair sequencer
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,37 @@
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from throic import MeasurementError
+from throic.leakage import input_leakage
+from throic.series import read_columns
+
+FIRST = 1e-6
+LINE = 64e-6
+WINDOW = (19e-6, 63e-6)
+SIGNAL_A = 1e-9
+
+
+def window(times, outputs, line):
+    start = FIRST + line * LINE + WINDOW[0]
+    stop = FIRST + line * LINE + WINDOW[1]
+    picked = [(t, v) for t, v in zip(times, outputs) if start <= t <= stop]
+    return [t for t, _ in picked], [v for _, v in picked]
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        times, outputs = read_columns(folder / "leak_out.txt", 2)
+        leakage, capacitance = input_leakage(window(times, outputs, 1), window(times, outputs, 2), SIGNAL_A)
+    except MeasurementError as error:
+        sys.exit(f"leak: {error}")
+    print(f"cint_pf = {capacitance * 1e12:.5g}")
+    print(f"leak_sign = {1 if leakage >= 0 else -1}")
+    print(f"dark_pa = {abs(leakage) * 1e12:.5g}")
+
+
+if __name__ == "__main__":
+    main()

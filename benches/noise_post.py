@@ -1,0 +1,35 @@
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from throic import MeasurementError
+from throic.noise import readout_electrons
+from throic.series import read_columns
+from throic.simulate import figures
+
+# kT/C terms as (sampled capacitance, charge gain to the input): PRST on Cint,
+# CLAMP on CC, SH on C_H referred through Cint.
+CLAMP_F = 1.3e-12
+HOLD_F = 1.0e-12
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        printed = figures((folder / "run.log").read_text())
+        cint, temperature = printed["cint_f"], printed["die_temperature_c"]
+        frequency, density = read_columns(folder / "noise_spectrum.txt", 2)
+        sampled = [(cint, 1.0), (CLAMP_F, 1.0), (HOLD_F, cint / HOLD_F)]
+        total, parts = readout_electrons(frequency, density, cint, temperature, sampled)
+    except (OSError, KeyError, MeasurementError) as error:
+        sys.exit(f"noise: {error}")
+    print("estimate from .noise in the integrating state, weighted by the 50 us window, plus kT/C of PRST, CLAMP and SH")
+    for name, value in parts.items():
+        print(f"noise_{name}_e = {value:.5g}")
+    print(f"readout_e = {total:.5g}")
+
+
+if __name__ == "__main__":
+    main()
