@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/parts.mk
 
-CELLS := ref inj opamp cbank cclamp switches shf
+CELLS := inj cbank cclamp switches shf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
@@ -26,3 +26,8 @@ clean:
 .PHONY: test
 test:
 	$(PYTHON) -m pytest -q tests
+
+.PHONY: sim
+sim: all
+	signoff sim signoff/throic.toml frame --corner tt
+	$(PYTHON) tools/plot_frame.py build/signoff/throic.sim.frame/spec/frame/tt/frame_wave.txt build/frame.png
