@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 include mk/parts.mk
 
-CELLS := inj cbank cclamp switches shf
+CELLS := ref inj opamp cbank cclamp switches shf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean

@@ -11,7 +11,7 @@ throic frame bench, a warm-up and a dark line, then 8 nA beside the nulled pair,
 ical cal 0 pwl(0 0 {first + 2 * line + 1u} 0 {first + 2 * line + 1.1u} {signal})
 
 .options method=gear reltol=1e-4
-.tran 20n {first + 3 * line + 3u}
+.tran 20n {first + 3 * line + 3u} 0 20n
 .save v(aout) v(xcol.out) v(xcol.s) v(vref) v(bola) v(vdet) v(bols) i(vdetector) i(vactive) i(vsupply)
 
 .control

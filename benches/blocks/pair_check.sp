@@ -40,8 +40,8 @@ set num_threads=1
 op
 let die = v(tk) + 273.15
 set die = "$&die"
-let blind_kohm = 0.05 / i(vbols) / 1e3
-let active_kohm = -0.05 / i(vbola) / 1e3
+let blind_kohm = @vdet[dc] / i(vbols) / 1e3
+let active_kohm = -@vbola[dc] / i(vbola) / 1e3
 let expected_kohm = 100 * exp(-0.02 * (die - 300.15))
 echo "temperature_c = $&v(tk)"
 echo "blind_kohm = $&blind_kohm"
@@ -57,8 +57,8 @@ echo "heating_op_uk = $&heating_op_uk"
 echo "heating_free_mk = $&heating_free_mk"
 
 * thermal noise, on and off
-let blind_nv = 1e9 * sqrt(4 * 1.380649e-23 * die * v(nblind) / 0.5e-6)
-let active_nv = 1e9 * sqrt(4 * 1.380649e-23 * die * v(nactive) / 0.5e-6)
+let blind_nv = 1e9 * sqrt(4 * 1.380649e-23 * die * v(nblind) / @inblind[dc])
+let active_nv = 1e9 * sqrt(4 * 1.380649e-23 * die * v(nactive) / @inactive[dc])
 echo "expected_blind_nv = $&blind_nv"
 echo "expected_active_nv = $&active_nv"
 noise v(nblind) vnrow lin 1 1k 1k
@@ -71,7 +71,7 @@ noise v(qactive) vnrow lin 1 1k 1k
 let noise_off_nv = onoise_spectrum * 1e9
 echo "noise_off_nv = $&noise_off_nv"
 
-* self-heating drift over 50 us at 50 mV
+* self-heating drift over 50 us
 save i(vbola)
 tran 10n 50.02u 0 100n
 meas tran current_start find i(vbola) at=20n

@@ -1,3 +1,7 @@
 * pair disconnected, pads of the open bolometer and calibration pins
 cbola bola 0 1p
 cbols bols 0 1p
+
+* bias pins held at fixed levels
+vgi_set vgi_set 0 {vgi_start}
+vgs_set vgs_set 0 {vgs_start}

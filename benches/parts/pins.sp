@@ -10,10 +10,10 @@ cref vref 0 10p
 vrst_source vrst_source 0 0.18
 rrst vrst_source vrst 1k
 crst vrst 0 10p
-vgi_source vgi_source 0 {vgi_start}
+bgi_source vgi_source 0 v=v(vgi_set)
 rgi vgi_source vgi 10k
 cgi vgi 0 10p
-vgs_source vgs_source 0 {vgs_start}
+bgs_source vgs_source 0 v=v(vgs_set)
 rgs vgs_source vgs 10k
 cgs vgs 0 10p
 

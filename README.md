@@ -18,7 +18,7 @@ Throic is a column readout macro for uncooled microbolometer arrays on IHP SG13G
 
 ## Results
 
-No row of the specification is met yet. The op-amp and reference cells are not in the build, so the column does not simulate, and every row stands in signoff/pending with its reason. The block figures below come from the block benches in benches/blocks, run with tools/blocksim.py on the schematic netlists at the three corners.
+No row of the specification is met yet. The whole column builds, but the co-simulated sequencer stops its transient after the first line, and every row stands in signoff/pending with its reason. The block figures below come from the block benches in benches/blocks, run with tools/blocksim.py on the schematic netlists at the three corners.
 
 | figure | tt | ss_cold | ff_hot | run | view |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ make sim     # the column at the typical corner, three lines
 make test    # measurement and trim tests
 ```
 
-`make sim` runs the frame bench through signoff at tt and plots OUT and AOUT. The cost of one simulated line of the whole column has not been measured yet, because the column does not simulate.
+`make sim` runs the frame bench through signoff at tt and plots OUT and AOUT. The cost of one simulated line of the whole column has not been measured yet. The sequencer alone costs 0.31 s of CPU a line at tt (sequencer_check.sp).
 
 ## Tools
 
