@@ -37,39 +37,40 @@ rphase_sh sh_source sh 1k
 ical cal 0 0
 
 .control
-* shell variables survive the new plot of each analysis, vectors do not
-op
-let supply_now = v(vdd)
-set supply = "$&supply_now"
-set worst_int = 360
-set worst_clamp = 360
-foreach state 0 1 2 3
-  if $state < 2
+let supply = v(vdd)
+let worst_int = 360
+let worst_clamp = 360
+let state = 0
+repeat 4
+  if state < 2
     alter vphase_clamp dc = 0
-    alter vphase_intg dc = $supply
-    alter vphase_rstd dc = $supply
+    alter vphase_intg dc = $&supply
+    alter vphase_rstd dc = $&supply
   else
-    alter vphase_clamp dc = $supply
+    alter vphase_clamp dc = $&supply
     alter vphase_intg dc = 0
     alter vphase_rstd dc = 0
   end
-  if ($state = 0) | ($state = 2)
-    set level = 0
+  if state = 0 | state = 2
+    alter vtrim4 dc = 0
+    alter vtrim3 dc = 0
+    alter vtrim2 dc = 0
+    alter vtrim1 dc = 0
+    alter vtrim0 dc = 0
   else
-    set level = $supply
+    alter vtrim4 dc = $&supply
+    alter vtrim3 dc = $&supply
+    alter vtrim2 dc = $&supply
+    alter vtrim1 dc = $&supply
+    alter vtrim0 dc = $&supply
   end
-  alter vtrim4 dc = $level
-  alter vtrim3 dc = $level
-  alter vtrim2 dc = $level
-  alter vtrim1 dc = $level
-  alter vtrim0 dc = $level
   op
   let out_op = v(out)
   let s_op = v(s)
-  echo "out_op_v_state$state = $&out_op"
-  echo "s_op_v_state$state = $&s_op"
+  echo "out_op_state$&state_v = $&out_op"
+  echo "s_op_state$&state_v = $&s_op"
   if (out_op < 0.15) | (out_op > 0.55) | (s_op < 0.15) | (s_op > 0.55)
-    echo "operating point outside 0.15 to 0.55 V in state $state, no phase margin"
+    echo "operating point outside 0.15 to 0.55 V in state $&state, no phase margin"
     quit 1
   end
   ac dec 20 10 100meg
@@ -79,19 +80,21 @@ foreach state 0 1 2 3
   meas ac crossing when gain_db=0
   meas ac phase_at find gain_deg at=crossing
   let margin = 180 + phase_at
-  echo "ugf_hz_state$state = $&crossing"
-  echo "pm_deg_state$state = $&margin"
-  if $state < 2
-    if margin < $worst_int
-      set worst_int = "$&margin"
+  echo "ugf_state$&state_hz = $&crossing"
+  echo "pm_state$&state_deg = $&margin"
+  if state < 2
+    if margin < worst_int
+      let worst_int = margin
     end
   else
-    if margin < $worst_clamp
-      set worst_clamp = "$&margin"
+    if margin < worst_clamp
+      let worst_clamp = margin
     end
   end
+  destroy
+  let state = state + 1
 end
-echo "pm_deg = $worst_int"
-echo "pm_clamp_deg = $worst_clamp"
+echo "pm_deg = $&worst_int"
+echo "pm_clamp_deg = $&worst_clamp"
 .endc
 .end

@@ -6,9 +6,10 @@ npair vdet bols bola active_return row pair_model
 vactive active_return 0 0
 
 * replica for the bias search, summing node held at VREF
-* bench servos, clamped to the rails: 50 mV on the active bolometer, no net current at S
-bgi_replica gi_replica 0 v=max(0, min(1.4, vgi_start + 1e5 * (0.05 - v(bola_replica))))
-bgs_replica gs_replica 0 v=max(0, min(1.4, vgs_start + 1e11 * i(vs_replica)))
+* bench servos: 50 mV on the active bolometer, no net current at S
+bgi_replica gi_replica 0 v=vgi_start + 1e5 * (0.05 - v(bola_replica))
+vgs_start_source gs_start 0 {vgs_start}
+hgs_replica gs_replica gs_start vs_replica 1e11
 xinj_replica s_replica bola_replica bols_replica gi_replica gs_replica cal_replica vdd 0 inj
 vs_replica s_replica vref 0
 vdetector_replica vdet_replica 0 {vdet}

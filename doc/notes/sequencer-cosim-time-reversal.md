@@ -5,7 +5,3 @@ The frame bench at tt stops at the end of line 1 (65.2 us) with "time reversal i
 A second limit was found on the way. After the first analysis of a run, d_cosim with Icarus starts a second copy that has no ports, so a bias search by repeated operating points froze the phases. The benches now set VGI and VGS with bench servos on a replica at a single operating point, and the transient is the first analysis.
 
 The error is printed and the transient goes on, but signoff voids any run with an ngspice error. Not fixed yet. The candidates are the Verilator shim, which kept its ports over several analyses in a scratch run, and a digital source for the clock phases that cannot run ahead of the analog time.
-
-# Bias servos of the pair
-
-The first servo on VGS was an unclamped transresistance of 1e11 ohm. The operating point settled with the skimming gate at 4e7 V and S at VDD, a false solution carried by gate current. The servos are now clamped to 0 to 1.4 V, and the column's operating point with them fails with "timestep too small" at tt. A servo of lower gain with a search in a separate run of the replica is the next step.
