@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from throic import MeasurementError
-from throic.leakage import input_leakage
+from throic.leakage import input_leakage, report
 from throic.series import read_columns
 
 FIRST = 1e-6
@@ -28,9 +28,7 @@ def main():
         leakage, capacitance = input_leakage(window(times, outputs, 1), window(times, outputs, 2), SIGNAL_A)
     except MeasurementError as error:
         sys.exit(f"leak: {error}")
-    print(f"cint_pf = {capacitance * 1e12:.5g}")
-    print(f"leak_sign = {1 if leakage >= 0 else -1}")
-    print(f"dark_pa = {abs(leakage) * 1e12:.5g}")
+    report(leakage, capacitance)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from throic import MeasurementError
-from throic.noise import readout_electrons
+from throic.noise import readout_electrons, report
 from throic.series import read_columns
 from throic.simulate import figures
 
@@ -25,10 +25,7 @@ def main():
         total, parts = readout_electrons(frequency, density, cint, temperature, sampled)
     except (OSError, KeyError, MeasurementError) as error:
         sys.exit(f"noise: {error}")
-    print("estimate from .noise in the integrating state, weighted by the 50 us window, plus kT/C of PRST, CLAMP and SH")
-    for name, value in parts.items():
-        print(f"noise_{name}_e = {value:.5g}")
-    print(f"readout_e = {total:.5g}")
+    report(total, parts)
 
 
 if __name__ == "__main__":

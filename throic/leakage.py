@@ -30,6 +30,12 @@ def input_leakage(dark, signal, signal_current):
     return dark_slope * capacitance, capacitance
 
 
+def report(leakage, capacitance):
+    print(f"cint_pf = {capacitance * 1e12:.5g}")
+    print(f"leak_sign = {1 if leakage >= 0 else -1}")
+    print(f"dark_pa = {abs(leakage) * 1e12:.5g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="input-referred leakage from a dark and a signal ramp")
     parser.add_argument("dark", help="two columns: time in s, OUT in V, dark line")
@@ -40,9 +46,7 @@ def main(argv=None):
         leakage, capacitance = input_leakage(read_columns(args.dark, 2), read_columns(args.signal, 2), args.current)
     except MeasurementError as error:
         sys.exit(f"leak: {error}")
-    print(f"cint_pf = {capacitance * 1e12:.5g}")
-    print(f"leak_sign = {1 if leakage >= 0 else -1}")
-    print(f"dark_pa = {abs(leakage) * 1e12:.5g}")
+    report(leakage, capacitance)
 
 
 if __name__ == "__main__":

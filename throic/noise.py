@@ -61,6 +61,13 @@ def readout_electrons(frequency, density, cint, temperature_c, sampled=(), windo
     return total, parts
 
 
+def report(total, parts):
+    print("estimate from .noise in the integrating state, weighted by the 50 us window, plus kT/C terms")
+    for name, value in parts.items():
+        print(f"noise_{name}_e = {value:.5g}")
+    print(f"readout_e = {total:.5g}")
+
+
 def parse_sampled(text):
     try:
         capacitance, gain = (float(field) for field in text.split(":"))
@@ -82,10 +89,7 @@ def main(argv=None):
         total, parts = readout_electrons(frequency, density, args.cint, args.temperature, args.sampled)
     except MeasurementError as error:
         sys.exit(f"noise: {error}")
-    print("estimate from .noise in the integrating state, weighted by the 50 us window, plus kT/C terms")
-    for name, value in parts.items():
-        print(f"noise_{name}_e = {value:.5g}")
-    print(f"readout_e = {total:.5g}")
+    report(total, parts)
 
 
 if __name__ == "__main__":
