@@ -10,6 +10,8 @@ C {iopin.sym} -200 40 0 0 {name=p3 lab=BOLS}
 C {ipin.sym} -200 60 0 0 {name=p4 lab=VGI}
 C {ipin.sym} -200 80 0 0 {name=p5 lab=VGS}
 C {iopin.sym} -200 100 0 0 {name=p6 lab=CAL}
+C {ipin.sym} -200 105 0 0 {name=p9 lab=PB}
+C {ipin.sym} -200 110 0 0 {name=p10 lab=NB}
 C {iopin.sym} -200 120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 140 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X

@@ -8,6 +8,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=S}
 C {iopin.sym} -200 20 0 0 {name=p2 lab=X}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=P}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=OUT}
+C {iopin.sym} -200 70 0 0 {name=p13 lab=VS}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -200 100 0 0 {name=p6 lab=VRST}
 C {ipin.sym} -200 120 0 0 {name=p7 lab=RST}
@@ -232,30 +233,30 @@ C {lab_pin.sym} 1060 950 0 0 {name=l71 sig_type=std_logic lab=VDD}
 N 1060 1000 1080 1000 {lab=VDD}
 C {lab_pin.sym} 1080 1000 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {minimum drive, long enough to keep leakage low} 1100 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MRST l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MRST l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 N 1480 -30 1480 -50 {lab=S}
 C {lab_pin.sym} 1480 -50 0 0 {name=l73 sig_type=std_logic lab=S}
 N 1440 0 1420 0 {lab=rst_buf}
 C {lab_pin.sym} 1420 0 0 0 {name=l74 sig_type=std_logic lab=rst_buf}
-N 1480 30 1480 50 {lab=VREF}
-C {lab_pin.sym} 1480 50 0 0 {name=l75 sig_type=std_logic lab=VREF}
+N 1480 30 1480 50 {lab=VS}
+C {lab_pin.sym} 1480 50 0 0 {name=l75 sig_type=std_logic lab=VS}
 N 1480 0 1500 0 {lab=VSS}
 C {lab_pin.sym} 1500 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {W/L = 0.6 meets 50 kOhm at ss_cold, smallest area for the dummy gate leakage} 1520 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 200 0 0 {name=MRSTD l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {1 um / 1 um gives 38 kOhm at ss_cold with S at VS, against 50 kOhm} 1520 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 200 0 0 {name=MRSTD l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 N 1480 170 1480 150 {lab=S}
 C {lab_pin.sym} 1480 150 0 0 {name=l77 sig_type=std_logic lab=S}
 N 1440 200 1420 200 {lab=rstd_buf}
 C {lab_pin.sym} 1420 200 0 0 {name=l78 sig_type=std_logic lab=rstd_buf}
 N 1480 230 1480 250 {lab=S}
 C {lab_pin.sym} 1480 250 0 0 {name=l79 sig_type=std_logic lab=S}
-N 1480 200 1500 200 {lab=VSS}
-C {lab_pin.sym} 1500 200 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {half of MRST, absorbs its channel charge} 1520 170 0 0 0.2 0.2 {}
+N 1480 200 1500 200 {lab=VS}
+C {lab_pin.sym} 1500 200 0 1 {name=l80 sig_type=std_logic lab=VS}
+T {half of MRST, a PMOS in a well at VS, so its holes cancel the electrons that MRST leaves on S; off through integration} 1520 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 400 0 0 {name=MCLX l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

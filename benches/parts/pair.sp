@@ -5,16 +5,20 @@ rdetector vdet_source vdet 2
 npair vdet bols bola active_return row pair_model
 vactive active_return 0 0
 
-* replica for the bias search, summing node held at VREF
-* bench servos: 50 mV on the active bolometer, no net current at S
-bgi_replica gi_replica 0 v=vgi_start + 1e5 * (0.05 - v(bola_replica))
-vgs_start_source gs_start 0 {vgs_start}
-hgs_replica gs_replica gs_start vs_replica 1e11
-xinj_replica s_replica bola_replica bols_replica gi_replica gs_replica cal_replica vdd 0 inj
-vs_replica s_replica vref 0
-vdetector_replica vdet_replica 0 {vdet}
-npair_replica vdet_replica bols_replica bola_replica 0 row pair_model
+* bias search in the middle of each reset until the search ends, then held as a camera's DACs hold
+* the window closes before RST opens, so that the charge RST leaves on S stays out of the search
+vwindow window 0 pulse(0 1 {first + 3u} 100n 100n 9u {line})
+vsearch search 0 pwl(0 1 {search_end} 1 {search_end + 100n} 0)
+bsearch_gate gate 0 v=v(search) * v(window)
 
-* the column's bias pins follow the replica
-bgi_set vgi_set 0 v=v(gi_replica)
-bgs_set vgs_set 0 v=v(gs_replica)
+* 50 mV on the active bolometer
+cgi_servo vgi_set 0 1p
+bgi_servo 0 vgi_set i=bounded(3e-6 * (0.05 - v(bola)) * v(gate), v(vgi_set), vdd)
+
+* no net current at S, read in the VS pin while RST holds S there
+* the gain follows the blind bolometer's resistance, so the loop settles in about 0.5 us at every temperature
+cgs_servo vgs_set 0 1p
+bgs_servo 0 vgs_set i=bounded(1.7 * 100k * exp(-0.02 * (temper - 27)) / 0.5u * 1p * i(vs_source) * v(gate), v(vgs_set), vdd)
+
+.func bounded(current, level, top) {current > 0 ? current * 0.5 * (1 + tanh((top - level) / 0.01)) : current * 0.5 * (1 + tanh(level / 0.01))}
+.ic v(vgi_set)={vgi_start} v(vgs_set)={vgs_start}

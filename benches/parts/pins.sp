@@ -4,6 +4,9 @@ rsupply vdd_source vdd 2
 csupply vdd 0 100p
 
 * reference and bias pins, as from the camera's shared drivers
+vs_source vs_source 0 0.60
+rs vs_source vs 1k
+cs vs 0 10p
 vref_source vref_source 0 0.40
 rref vref_source vref 1k
 cref vref 0 10p

@@ -13,8 +13,10 @@ areset [reset] [reset_n] receiver
 .model receiver adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 
 * sequencer logic in Icarus
+* d_cosim cannot step back, so its delay must be at least the largest analog step;
+* a shorter one puts phase edges behind a rejected step and Icarus reports a time reversal
 alogic [reset_n clock] [rst_n rstd_d clamp_n intg_d sh_n line_n] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/throic_seq.vvp"] delay=1e-12
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/throic_seq.vvp"] delay=25n
 
 * bridges and kit drivers
 abridge [rst_n rstd_d clamp_n intg_d sh_n line_n] [rst_a rstd_a clamp_a intg_a sh_a line_a] driver
