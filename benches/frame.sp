@@ -7,7 +7,7 @@ throic frame bench, a warm-up and a dark line, then 8 nA beside the nulled pair,
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp
-ical cal 0 0
+ical cal_source 0 0
 
 * bench current out of S beside the pair, stepped in line 3's reset once the bias is held
 vbench xcol.s bench 0

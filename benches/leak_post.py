@@ -7,16 +7,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from throic import MeasurementError
 from throic.leakage import input_leakage, report
 from throic.series import read_columns
+from throic.timing import line_timing
 
-FIRST = 1e-6
-LINE = 64e-6
 WINDOW = (19e-6, 63e-6)
+DARK_LINE = 3
+SIGNAL_LINE = 4
 SIGNAL_A = 1e-9
 
 
 def window(times, outputs, line):
-    start = FIRST + line * LINE + WINDOW[0]
-    stop = FIRST + line * LINE + WINDOW[1]
+    timing = line_timing()
+    start = timing["first"] + line * timing["line"] + WINDOW[0]
+    stop = timing["first"] + line * timing["line"] + WINDOW[1]
     picked = [(t, v) for t, v in zip(times, outputs) if start <= t <= stop]
     return [t for t, _ in picked], [v for _, v in picked]
 
@@ -25,7 +27,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         times, outputs = read_columns(folder / "leak_out.txt", 2)
-        leakage, capacitance = input_leakage(window(times, outputs, 1), window(times, outputs, 2), SIGNAL_A)
+        leakage, capacitance = input_leakage(window(times, outputs, DARK_LINE), window(times, outputs, SIGNAL_LINE), SIGNAL_A)
     except MeasurementError as error:
         sys.exit(f"leak: {error}")
     report(leakage, capacitance)

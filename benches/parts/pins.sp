@@ -34,3 +34,4 @@ rtrim0 trim0_source trim0 1k
 
 * calibration current source, pad and probe capacitance
 ccal cal 0 2p
+vcal cal cal_source 0

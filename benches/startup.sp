@@ -1,4 +1,4 @@
-ref start-up on a 1 ms supply ramp against the operating point with the start-up leg cut
+throic start-up bench, the reference on a 1 ms supply ramp against its operating point with the start-up leg cut
 .include $ROOT/build/netlist/ref.spice
 .param tramp=1m tend=1.3m vcopy=0.4
 
