@@ -28,6 +28,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 .PHONY: sim
+# plot what the run wrote, then keep signoff's own exit status
 sim: all
-	signoff sim signoff/throic.toml frame --corner tt
-	$(PYTHON) tools/plot_frame.py build/signoff/throic.sim.frame/spec/frame/tt/frame_wave.txt build/frame.png
+	signoff sim signoff/throic.toml frame --corner tt --out build/sim; status=$$?; \
+	$(PYTHON) tools/plot_frame.py build/sim/spec/frame/tt/frame_wave.txt build/frame.png; \
+	exit $$status

@@ -29,19 +29,11 @@ cbench bench vs 20f
 .control
 run
 
-* held output and the current that reached S in each line
-let currents = vector(7)
-let currents[0] = 10p
-let currents[1] = 0.5n
-let currents[2] = 1n
-let currents[3] = 2n
-let currents[4] = 4n
-let currents[5] = 6n
-let currents[6] = 8n
+* held output and the current that left S through the bench source in each line
 let read2 = first + 2 * line + read
 meas tran dark find v(aout) at=$&read2
 echo "held_dark_v = $&dark"
-echo "# current_na held_v reached_na" > inl_table.txt
+echo "# reached_na held_v" > inl_table.txt
 let index = 0
 repeat 7
   let held_at = first + (index + 3) * line + read
@@ -49,9 +41,8 @@ repeat 7
   let to = first + (index + 3) * line
   meas tran held find v(aout) at=$&held_at
   meas tran reached avg i(vbench) from=$&from to=$&to
-  let current_na = 1e9 * currents[index]
   let reached_na = 1e9 * reached
-  echo "$&current_na $&held $&reached_na" >> inl_table.txt
+  echo "$&reached_na $&held" >> inl_table.txt
   echo "held_v_line$&index = $&held"
   echo "reached_na_line$&index = $&reached_na"
   unlet held reached

@@ -33,7 +33,7 @@ rstatic_x xstatic.out static_x 1meg
 
 .options method=gear reltol=1e-4
 .tran 20n {first + 5 * line + read + 1u} 0 20n
-.save v(xcol.out) v(xcol.s) v(vs) v(bola) v(bols) v(vdet) v(vgi) v(vgs) i(vs_source) i(vbench) i(vstatic_s) i(vstatic_x) v(xcol.xinj.bols) v(xstatic.out) v(xstatic.s)
+.save v(xcol.out) v(xcol.s) v(vs) v(bola) v(bols) v(vdet) v(vgi) v(vgs) i(vs_source) i(vbench) i(vstatic_s) i(vstatic_x) v(xstatic.out) v(xstatic.s)
 
 .control
 run

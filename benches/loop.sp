@@ -1,100 +1,101 @@
-throic loop bench, CTIA loop broken at X while integrating and while clamped, codes 0 and 31
+throic loop bench, CTIA loop opened at X by double injection, integrating and clamped, codes 0 and 31
+.include $ROOT/spice/throic_column.sp
 .param code=0 hold=0 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
-.include $ROOT/benches/parts/pair.sp
-vrow row 0 1
-
-* the column's cells, with X split into its feedback side and the op-amp input
-xref vdd 0 pb nb ref
-xinj s bola bols vgi vgs cal vdd 0 inj
-xbank s p vrst trim4 trim3 trim2 trim1 trim0 vdd 0 cbank
-xclamp s x_return cclamp
-xopamp vref x_drive out pb nb vdd 0 opamp
-xswitches s x_return p out vref vrst rst rstd clamp intg vdd 0 switches
-xshf out aout sh pb vdd 0 shf
-cadc aout 0 0.5p
-
-* loop break, closed at DC and driven at AC
-lbreak x_return x_drive 1e9
-cbreak x_test x_drive 1
-vtest x_test 0 dc 0 ac 1
-
-* bench-only DC paths for the integrating state
-ldc_s s vref 1e9
-ldc_x out x_return 1e9
+ical cal_source 0 0
 
 * phases through a driver's resistance, set per state below
 vphase_rst rst_source 0 0
-vphase_rstd rstd_source 0 {vdd}
+vphase_rstd rstd_source 0 0
 vphase_clamp clamp_source 0 0
-vphase_intg intg_source 0 {vdd}
-vphase_sh sh_source 0 {vdd}
+vphase_intg intg_source 0 0
+vphase_sh sh_source 0 0
 rphase_rst rst_source rst 1k
 rphase_rstd rstd_source rstd 1k
 rphase_clamp clamp_source clamp 1k
 rphase_intg intg_source intg 1k
 rphase_sh sh_source sh 1k
-ical cal 0 0
+
+* column with X split into its clamp side and the op-amp's input
+xcol vdd 0 vs vref vrst vgi vgs bola bols cal rst rstd clamp intg sh trim4 trim3 trim2 trim1 trim0 aout s p x inn out pb nb throic_core
+cadc aout 0 0.5p
+
+* series voltage into the op-amp's input and shunt current into the clamp side, one at a time
+vinject inn x dc 0 ac 1
+iinject 0 x dc 0 ac 0
+
+* bench-only DC paths for the integrating state, S returned to VS
+* with 1e12 H and about 1 pF they resonate near 0.2 Hz, far below the sweep
+lpath_s s vs 1e12
+lpath_x out x 1e12
+
+.include $ROOT/benches/parts/bias_search.sp
 
 .control
-let supply = v(vdd)
-let worst_int = 360
-let worst_clamp = 360
-let state = 0
-repeat 4
-  if state < 2
-    alter vphase_clamp dc = 0
-    alter vphase_intg dc = $&supply
-    alter vphase_rstd dc = $&supply
-  else
-    alter vphase_clamp dc = $&supply
-    alter vphase_intg dc = 0
-    alter vphase_rstd dc = 0
-  end
-  if state = 0 | state = 2
-    alter vtrim4 dc = 0
-    alter vtrim3 dc = 0
-    alter vtrim2 dc = 0
-    alter vtrim1 dc = 0
-    alter vtrim0 dc = 0
-  else
-    alter vtrim4 dc = $&supply
-    alter vtrim3 dc = $&supply
-    alter vtrim2 dc = $&supply
-    alter vtrim1 dc = $&supply
-    alter vtrim0 dc = $&supply
-  end
-  op
-  let out_op = v(out)
-  let s_op = v(s)
-  echo "out_op_state$&state_v = $&out_op"
-  echo "s_op_state$&state_v = $&s_op"
-  if (out_op < 0.15) | (out_op > 0.55) | (s_op < 0.15) | (s_op > 0.55)
-    echo "operating point outside 0.15 to 0.55 V in state $&state, no phase margin"
-    quit 1
-  end
-  ac dec 20 10 100meg
-  let gain = -v(x_return) / v(x_drive)
-  let gain_db = db(gain)
-  let gain_deg = 180 / pi * cph(gain)
-  meas ac crossing when gain_db=0
-  meas ac phase_at find gain_deg at=crossing
-  let margin = 180 + phase_at
-  echo "ugf_state$&state_hz = $&crossing"
-  echo "pm_state$&state_deg = $&margin"
-  if state < 2
-    if margin < worst_int
-      let worst_int = margin
+set wr_singlescale
+setplot const
+let supply = 0
+let level = 0
+let failed = 0
+op
+let supply = v(vdd_source)
+destroy
+
+foreach clamped 0 1
+  foreach code 0 31
+    if $clamped
+      set state = clamp
+      alter vphase_rst dc = supply
+      alter vphase_rstd dc = 0
+      alter vphase_clamp dc = supply
+      alter vphase_intg dc = 0
+    else
+      set state = integrating
+      alter vphase_rst dc = 0
+      alter vphase_rstd dc = supply
+      alter vphase_clamp dc = 0
+      alter vphase_intg dc = supply
     end
-  else
-    if margin < worst_clamp
-      let worst_clamp = margin
+    alter vphase_sh dc = supply
+    let level = 0
+    if $code > 0
+      let level = supply
     end
+    alter vtrim4 dc = level
+    alter vtrim3 dc = level
+    alter vtrim2 dc = level
+    alter vtrim1 dc = level
+    alter vtrim0 dc = level
+
+    * operating point
+    op
+    let out_level = v(out)
+    let s_offset = (v(s) - v(vs)) * 1e3
+    let residual = i(vs_source) * 1e12
+    echo "out_{$state}_code{$code}_v = $&out_level"
+    echo "s_less_vs_{$state}_code{$code}_mv = $&s_offset"
+    echo "s_current_{$state}_code{$code}_pa = $&residual"
+    if (out_level < 0.15) | (out_level > 0.55) | (abs(s_offset) > 3)
+      echo "$state state at code $code is off its operating point, no loop gain"
+      let failed = 1
+    else
+      * series run, then shunt run
+      alter vinject acmag = 1
+      alter iinject acmag = 0
+      ac dec 40 1k 1g
+      wrdata loop_{$state}_code{$code}_series.txt v(inn) v(x) i(vinject)
+      destroy
+      alter vinject acmag = 0
+      alter iinject acmag = 1
+      ac dec 40 1k 1g
+      wrdata loop_{$state}_code{$code}_shunt.txt v(inn) v(x) i(vinject)
+      destroy
+    end
+    destroy
   end
-  destroy
-  let state = state + 1
 end
-echo "pm_deg = $&worst_int"
-echo "pm_clamp_deg = $&worst_clamp"
+if failed
+  quit 1
+end
 .endc
 .end

@@ -1,45 +1,62 @@
-throic noise bench, integrating state with bench-only DC paths, pair held at R0 and silent
+throic noise bench, integrating with the sample-and-hold tracking, pair held at R0 and silent, trim code 16
 .include $ROOT/spice/throic_column.sp
 .param code=16 hold=1 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
+ical cal_source 0 0
 .include $ROOT/benches/parts/static_bench.sp
-.include $ROOT/benches/parts/pair.sp
-vrow row 0 1
 
-* integrating with the sample-and-hold tracking
+* phases, reset for the bias search and then integrating
 vphase_rst rst_source 0 0
-vphase_rstd rstd_source 0 {vdd}
+vphase_rstd rstd_source 0 0
 vphase_clamp clamp_source 0 0
-vphase_intg intg_source 0 {vdd}
-vphase_sh sh_source 0 {vdd}
+vphase_intg intg_source 0 0
+vphase_sh sh_source 0 0
 
-* bench current into CAL, the input of the .ac and .noise runs
-ical cal 0 dc 0 ac 1
+* AC probe current into S, where the signal current goes
+iprobe vs xcol.s dc 0 ac 1
 
-* bench-only DC paths, open above a few hertz
-ldc_s xcol.s vref 1e9
-ldc_x xcol.out xcol.x 1e9
+* bench-only DC paths for the integrating state, S returned to VS
+* 1e15 H against about 1 pF resonates near 5 mHz, far below the 1 Hz start of the sweep
+lpath_s xcol.s vs 1e15
+lpath_x xcol.out xcol.x 1e15
 btemperature die_temperature 0 v=temper
 
+.include $ROOT/benches/parts/bias_search.sp
+
 .control
+setplot const
+let supply = 0
 op
-let out_op = v(xcol.out)
-let s_op = v(xcol.s)
-echo "out_op_v = $&out_op"
-echo "s_op_v = $&s_op"
-let die_c = v(die_temperature)
-echo "die_temperature_c = $&die_c"
-if (out_op < 0.15) | (out_op > 0.55) | (s_op < 0.15) | (s_op > 0.55)
-  echo "operating point outside 0.15 to 0.55 V, no noise figure"
+let supply = v(vdd_source)
+destroy
+
+* integrating with the sample-and-hold tracking
+alter vphase_rst dc = 0
+alter vphase_rstd dc = supply
+alter vphase_clamp dc = 0
+alter vphase_intg dc = supply
+alter vphase_sh dc = supply
+op
+let out_level = v(xcol.out)
+let s_offset = (v(xcol.s) - v(vs)) * 1e3
+let residual = i(vs_source) * 1e12
+let die = v(die_temperature)
+echo "out_v = $&out_level"
+echo "s_less_vs_mv = $&s_offset"
+echo "s_current_pa = $&residual"
+echo "die_temperature_c = $&die"
+if (out_level < 0.15) | (out_level > 0.55) | (abs(s_offset) > 3)
+  echo "integrating state is off its operating point, no noise figure"
   quit 1
 end
+destroy
 
-* integration capacitance from the transimpedance at 10 kHz
-ac lin 1 10k 10k
-let cint = 1 / (2 * pi * 10e3 * mag(v(xcol.out)))
-echo "cint_f = $&cint[0]"
-
-noise v(xcol.out) ical dec 20 1 100meg
+* transimpedance from S to AOUT, then the output noise at AOUT
+set wr_singlescale
+ac dec 20 1 100meg
+wrdata noise_transimpedance.txt mag(v(aout))
+destroy
+noise v(aout) iprobe dec 20 1 100meg
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 .endc

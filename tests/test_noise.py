@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from throic import MeasurementError
-from throic.noise import BOLTZMANN, ELECTRON, main, readout_electrons
+from throic.noise import (BOLTZMANN, ELECTRON, WINDOW_S, integration_capacitance, integrator_density, main,
+                          readout_electrons)
 
 CINT = 1.3e-12
 
@@ -39,6 +40,59 @@ def test_sampled_term_adds_in_quadrature():
     expected = math.sqrt(BOLTZMANN * 300.15 * 1e-12) / ELECTRON
     assert parts["sampled0"] == pytest.approx(expected)
     assert total == pytest.approx(math.hypot(alone, expected))
+
+
+def flicker_at_summing_node(coefficient, lowest):
+    frequency = numpy.logspace(math.log10(lowest), 8, int(20 * (8 - math.log10(lowest))) + 1)
+    current = numpy.sqrt(coefficient / frequency)
+    return frequency, current / (2 * math.pi * frequency * CINT)
+
+
+def test_flicker_decade_below_the_window_adds_known_variance():
+    # far below 1 / window, a decade of 1/f current adds K T^2 ln 10 to the charge variance
+    coefficient = 1e-24
+    from_tenth, _ = readout_electrons(*flicker_at_summing_node(coefficient, 0.1), CINT, 27)
+    from_one, _ = readout_electrons(*flicker_at_summing_node(coefficient, 1.0), CINT, 27)
+    added = from_tenth ** 2 - from_one ** 2
+    assert added == pytest.approx(coefficient * WINDOW_S ** 2 * math.log(10) / ELECTRON ** 2, rel=0.02)
+
+
+def integrator(frequency, capacitance=CINT):
+    return 1 / (2 * math.pi * numpy.asarray(frequency) * capacitance)
+
+
+def test_integration_capacitance_from_an_integrator():
+    frequency = numpy.logspace(0, 8, 161)
+    assert integration_capacitance(frequency, integrator(frequency)) * 1e12 == pytest.approx(1.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("bend", ["resistor", "short", "zero"])
+def test_integration_capacitance_refuses_what_is_no_integrator(bend):
+    frequency = numpy.logspace(0, 8, 161)
+    magnitude = integrator(frequency)
+    if bend == "resistor":
+        magnitude = 1 / numpy.hypot(1 / magnitude, 1 / 1e8)
+    elif bend == "short":
+        frequency, magnitude = frequency[70:], magnitude[70:]
+    else:
+        magnitude[100] = 0
+    with pytest.raises(MeasurementError):
+        integration_capacitance(frequency, magnitude)
+
+
+def test_low_band_is_referred_to_an_ideal_integrator():
+    frequency = numpy.logspace(0, 8, 161)
+    magnitude = numpy.where(frequency < 30, 0.5, 1.0) * integrator(frequency)
+    density = numpy.full(len(frequency), 1e-6)
+    referred = integrator_density(frequency, density, magnitude, CINT)
+    assert referred[frequency < 30] / density[frequency < 30] == pytest.approx(2)
+    assert referred[frequency >= 30] / density[frequency >= 30] == pytest.approx(1)
+
+
+def test_referral_needs_one_grid():
+    frequency = numpy.logspace(0, 8, 161)
+    with pytest.raises(MeasurementError):
+        integrator_density(frequency, numpy.full(161, 1e-6), integrator(frequency)[:-1], CINT)
 
 
 @pytest.mark.parametrize("mangle", ["negative", "falling", "short", "zero", "nan"])

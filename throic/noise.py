@@ -12,6 +12,9 @@ ELECTRON = 1.602176634e-19
 WINDOW_S = 50e-6
 DENSE_PERIODS = 400
 POINTS_PER_PERIOD = 40
+POINTS_PER_DECADE = 100
+REFERENCE_HZ = 10e3
+SLOPE_TOLERANCE = 0.02
 
 
 def window_weight(frequency, window):
@@ -22,8 +25,11 @@ def integrated_variance(frequency, density, window):
     """Output variance of the difference of two samples a window apart.
 
     The density is in V/sqrt(Hz). Below DENSE_PERIODS / window the window's
-    weight is applied on a fine linear grid with log-log interpolation of the
-    spectrum; above it the weight averages to 2.
+    weight is applied on a fine grid, interpolating the spectrum log-log. The
+    grid is linear, to follow the weight's periods, and also logarithmic, so
+    that a spectrum that climbs steeply at low frequencies (flicker current
+    integrated on Cint) is followed decade by decade. Above that frequency the
+    weight averages to 2.
     """
     frequency = numpy.asarray(frequency, dtype=float)
     power = numpy.asarray(density, dtype=float) ** 2
@@ -32,7 +38,10 @@ def integrated_variance(frequency, density, window):
     if numpy.any(power <= 0):
         raise MeasurementError("the spectrum must be positive")
     split = min(DENSE_PERIODS / window, frequency[-1])
-    fine = numpy.linspace(frequency[0], split, int(DENSE_PERIODS * POINTS_PER_PERIOD) + 1)
+    decades = math.log10(split / frequency[0])
+    fine = numpy.union1d(
+        numpy.linspace(frequency[0], split, int(DENSE_PERIODS * POINTS_PER_PERIOD) + 1),
+        numpy.geomspace(frequency[0], split, int(POINTS_PER_DECADE * decades) + 2))
     fine_power = numpy.exp(numpy.interp(numpy.log(fine), numpy.log(frequency), numpy.log(power)))
     variance = numpy.trapezoid(fine_power * window_weight(fine, window), fine)
     if split < frequency[-1]:
@@ -41,6 +50,48 @@ def integrated_variance(frequency, density, window):
         grid_power = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(power)))
         variance += 2 * numpy.trapezoid(grid_power, grid)
     return float(variance)
+
+
+def integration_capacitance(frequency, transimpedance, at=REFERENCE_HZ):
+    """Integration capacitance from the transimpedance of a probe current at S.
+
+    The magnitude must fall as 1/f between a decade below the reference
+    frequency and the reference, within SLOPE_TOLERANCE, or the response there
+    is no integrator's and no capacitance is given.
+    """
+    frequency = numpy.asarray(checked(frequency, "frequency", least=2))
+    magnitude = numpy.asarray(checked(transimpedance, "transimpedance", count=len(frequency)))
+    if numpy.any(frequency <= 0) or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be positive and rising")
+    if numpy.any(magnitude <= 0):
+        raise MeasurementError("the transimpedance must be positive")
+    if not frequency[0] <= at / 10 or not at <= frequency[-1]:
+        raise MeasurementError(f"the transimpedance must span {at / 10:.3g} to {at:.3g} Hz")
+    log_magnitude = numpy.interp(numpy.log([at / 10, at]), numpy.log(frequency), numpy.log(magnitude))
+    low, high = 1 / (2 * numpy.pi * numpy.array([at / 10, at]) * numpy.exp(log_magnitude))
+    if abs(low / high - 1) > SLOPE_TOLERANCE:
+        raise MeasurementError(f"the transimpedance gives {low:.4g} F at {at / 10:.3g} Hz and {high:.4g} F "
+                               f"at {at:.3g} Hz, not an integrator")
+    return float(high)
+
+
+def integrator_density(frequency, density, transimpedance, cint, below=REFERENCE_HZ):
+    """Output noise density with the part below a frequency referred to an ideal integrator.
+
+    The AC solution of the integrating state keeps the leakage conductances of
+    the open switches and junctions at X and S. Their time constants are
+    milliseconds long, so they bend the transimpedance below a few tens of
+    hertz but cannot act within one integration window. Below the given
+    frequency the output noise is divided by the measured transimpedance and
+    multiplied by that of an ideal integrator, 1 / (2 pi f Cint).
+    """
+    frequency = numpy.asarray(checked(frequency, "frequency", least=2))
+    density = numpy.asarray(checked(density, "density", count=len(frequency)))
+    magnitude = numpy.asarray(checked(transimpedance, "transimpedance", count=len(frequency)))
+    if numpy.any(magnitude <= 0) or cint <= 0:
+        raise MeasurementError("the transimpedance and integration capacitance must be positive")
+    ideal = 1 / (2 * numpy.pi * frequency * cint)
+    return numpy.where(frequency < below, density * ideal / magnitude, density)
 
 
 def readout_electrons(frequency, density, cint, temperature_c, sampled=(), window=WINDOW_S):

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
+import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import matplotlib
 import numpy
@@ -7,8 +10,7 @@ import numpy
 matplotlib.use("Agg")
 from matplotlib import pyplot
 
-FIRST = 1e-6
-LINE = 64e-6
+from throic.timing import line_timing
 
 
 def main():
@@ -19,8 +21,9 @@ def main():
     figure, axes = pyplot.subplots(figsize=(6, 3), dpi=100)
     axes.plot(time, data[:, 1], label="OUT")
     axes.plot(time, data[:, 3], label="AOUT")
+    timing = line_timing()
     for line in range(1, 4):
-        read = (FIRST + line * LINE + 2e-6) * 1e6
+        read = (timing["first"] + line * timing["line"] + timing["read"]) * 1e6
         held = numpy.interp(read, time, data[:, 3])
         axes.plot(read, held, "k.")
         print(f"line {line}: held AOUT {held:.4f} V")
