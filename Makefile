@@ -14,10 +14,13 @@ all: netlists pair sequencer
 
 netlists: $(NETLISTS)
 
-# xschem needs its user folder, and one-second bursts of runs fail without the memory undo
+# xschem needs its user folder, and one-second bursts of runs fail without the memory undo.
+# It returns 0 and writes a device with no nodes where a symbol is missing, so its log decides.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< >/dev/null
+	PDK=ihp-sg13g2 xschem -n -s -q -x -l $(CURDIR)/$(@D)/$*.log --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< >/dev/null </dev/null
+	@if grep -iE 'error|warning|not found' $(@D)/$*.log; then rm -f $@; exit 1; fi
 	@test -s $@
 
 clean:
