@@ -36,3 +36,18 @@ sim: all
 	signoff sim signoff/throic.toml frame --corner tt --out build/sim; status=$$?; \
 	$(PYTHON) tools/plot_frame.py build/sim/spec/frame/tt/frame_wave.txt build/frame.png; \
 	exit $$status
+
+# block benches at every corner, and their table
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+BLOCK_CORNERS := tt ss_cold ff_hot
+BLOCK_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(BLOCK_CORNERS),build/blocks/$(bench)/$(corner).log))
+
+.PHONY: blocks $(BLOCK_RUNS)
+blocks: $(BLOCK_RUNS)
+	$(PYTHON) tools/block_table.py build/blocks doc/blocks.md $(BLOCK_BENCHES)
+
+# a failed run keeps its log and exit status for the table
+$(BLOCK_RUNS): all
+	@mkdir -p $(@D)
+	signoff sim signoff/throic.toml $(notdir $(@D)) --corner $(basename $(@F)) --out $(basename $@) -j 1 > $@ 2>&1; \
+		echo $$? > $(basename $@).status

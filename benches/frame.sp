@@ -35,9 +35,11 @@ echo "held_line3_v = $&held3"
 let signal_v = held3 - held2
 echo "signal_v = $&signal_v"
 
-* summing node after CLAMP falls and mid-integration
+* summing node while the loop takes OUT to VRST, once it has, and mid-integration
 let s_error = v(xcol.s) - v(vs)
-let start2 = first + line + 14.5u
+let clamp2 = first + line + 14u
+let start2 = first + line + 16u
+meas tran s_peak max s_error from=$&clamp2 to=$&start2
 let mid2 = first + line + 39u
 let mid3 = first + 2 * line + 39u
 meas tran s_start find s_error at=$&start2
@@ -46,6 +48,8 @@ meas tran s_signal find s_error at=$&mid3
 let s_start_mv = 1000 * s_start
 let s_dark_mv = 1000 * s_dark
 let s_shift_mv = 1000 * (s_signal - s_dark)
+let s_peak_mv = 1000 * s_peak
+echo "s_peak_after_clamp_mv = $&s_peak_mv"
 echo "s_after_clamp_mv = $&s_start_mv"
 echo "s_dark_mv = $&s_dark_mv"
 echo "s_shift_8na_mv = $&s_shift_mv"

@@ -5,9 +5,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from throic import MeasurementError
+from throic.figures import figures
 from throic.noise import integration_capacitance, integrator_density, readout_electrons, report
 from throic.series import read_columns
-from throic.simulate import figures
 
 CLAMP_F = 1.3e-12
 HOLD_F = 1.0e-12

@@ -9,7 +9,7 @@ throic offset bench, one dark line with the pair disconnected, trim code 16
 ical cal_source 0 0
 
 * copy of the follower's current source on the column's own bias
-xfollower_copy follower_copy xcol.pb vdd vdd sg13_lv_pmos w=30u l=20u ng=6 m=1 as=9p ad=9p ps=62u pd=62u
+xfollower_copy follower_copy xcol.pb vdd vdd sg13_lv_pmos w=80u l=8u ng=10 m=1 as=17.6p ad=15.2p ps=100.4u pd=83.8u
 vfollower_copy follower_copy 0 0.6
 
 * the first line already runs a whole reset and integration from the operating point

@@ -33,7 +33,6 @@ btemp tk 0 v=temper
 .options method=gear reltol=1e-4
 
 .control
-pre_osdi $ROOT/build/osdi/bolometer_pair.osdi
 set num_threads=1
 
 * resistances at the die temperature

@@ -16,7 +16,7 @@ xloadline line 0 cparasitic c={load}
 
 .control
 set num_threads=1
-tran 10n 193.05u 0 1u
+tran 10n 193.05u 0 20n
 rusage time
 rusage tranpoints
 let half = v(vddd)[0] / 2
@@ -27,6 +27,10 @@ compose rising values 0 1 1 0 0 1 0 1 1 0 0 1
 compose first values 1 1 1 2 1 2 1 2 1 2 1 2
 compose last values 4 3 3 3 3 3 3 3 3 3 3 4
 compose offset values 0 59 14.1 0.1 13.5 0.2 14 0.2 13.8 0.2 0.1 0
+
+* d_cosim delays every phase alike, so edges are placed against the first hold
+meas tran line_start when v(sh)=$half fall=1
+let shift = line_start - 1u
 
 * edge times and counts
 let edges_off = 0
@@ -44,8 +48,8 @@ foreach signal sh sh intg intg rst rst clamp clamp rstd rstd line line
     else
       meas tran edge when v($signal)=$half fall=$&index
     end
-    let delay = edge - expected
-    if (delay lt 0) + (delay gt 2n) gt 0
+    let delay = edge - expected - shift
+    if (delay lt -1n) + (delay gt 2n) gt 0
       let edges_off = edges_off + 1
       echo "misplaced $signal edge $&index at $&edge"
     end
@@ -70,7 +74,6 @@ end
 let edges_off = edges_off + abs(transitions - edges)
 
 * line timing
-meas tran line_start when v(sh)=$half fall=1
 meas tran line_next when v(sh)=$half fall=4
 meas tran clamp_open when v(clamp)=$half fall=1
 meas tran hold_start when v(sh)=$half fall=2
@@ -78,11 +81,13 @@ let line_start_us = line_start * 1e6
 let line_us = (line_next - line_start) / 3 * 1e6
 let window_us = (hold_start - clamp_open) * 1e6
 let delay_max_ns = delay_max * 1e9
+let shift_ns = shift * 1e9
 echo "line_start_us = $&line_start_us"
 echo "line_us = $&line_us"
 echo "window_us = $&window_us"
 echo "edges = $&edges"
 echo "transitions = $&transitions"
+echo "cosim_shift_ns = $&shift_ns"
 echo "delay_max_ns = $&delay_max_ns"
 echo "edges_off = $&edges_off"
 .endc

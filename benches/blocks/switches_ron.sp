@@ -1,37 +1,38 @@
 switches on-resistance and leakage
 .include $ROOT/build/netlist/switches.spice
-.param vref=0.4 vrst=0.18 vos=3m
+.param vs=0.6 vref=0.4 vrst=0.18 vos=3m
 .options method=gear reltol=1e-4
 
 VDD vdd 0 {vdd}
+VVS vs 0 {vs}
 VREF vref 0 {vref}
 VRST vrst 0 {vrst}
 VHIGH high 0 {vdd}
 
 * reset state, 1 mV across each closed switch
-VSA sa vref 1m
+VSA sa vs 1m
 VOUTA outa 0 {vref}
 VXA xa outa 1m
 VPA pa vrst 1m
-XRESET sa xa pa outa vref vrst high 0 high 0 vdd 0 switches
+XRESET sa xa pa outa vs vref vrst high 0 high 0 vdd 0 switches
 
-* integrating state, X held at VREF plus an op-amp offset
-VSB sb 0 {vref}
+* integrating state, RSTD high holds the dummy open, X at VREF plus an op-amp offset
+VSB sb 0 {vs}
 VXB xb 0 {vref+vos}
 VOUTB outb 0 0.3
 VPB pb outb 1m
-XINTEGRATE sb xb pb outb vref vrst 0 high 0 high vdd 0 switches
+XINTEGRATE sb xb pb outb vs vref vrst 0 high 0 high vdd 0 switches
 
-* integrating state with the dummy held open, for the share of its gate current
-VSC sc 0 {vref}
+* integrating state with the dummy closed, for the share of its gate current
+VSC sc 0 {vs}
 VXC xc 0 {vref+vos}
 VOUTC outc 0 0.3
-XOPEN sc xc outc outc vref vrst 0 0 0 high vdd 0 switches
+XCLOSED sc xc outc outc vs vref vrst 0 0 0 high vdd 0 switches
 
 .control
 op
-let open = 1e12*i(VSC)
-echo leak_into_s_dummy_open_pa = $&open
+let closed = 1e12*i(VSC)
+echo leak_into_s_dummy_closed_pa = $&closed
 let ron_rst = abs(1e-6/i(VSA))
 let ron_clamp = abs(1e-6/i(VXA))
 let ron_prst = abs(1e-6/i(VPA))
@@ -52,14 +53,14 @@ echo ron_int_min_kohm = $&ron_int_min
 echo leak_into_x_max_pa = $&leak_x_max
 echo leak_into_x_min_pa = $&leak_x_min
 
-* S within 5 mV of VREF
+* S within 5 mV of VS
 alter VOUTB dc=0.3
-dc VSB 0.395 0.405 0.001
+dc VSB 0.595 0.605 0.001
 let leak_s = 1e12*i(VSB)
-meas dc leak_s_at_vref find leak_s at=0.4
+meas dc leak_s_at_vs find leak_s at=0.6
 meas dc leak_s_max max leak_s
 meas dc leak_s_min min leak_s
-echo leak_into_s_pa = $&leak_s_at_vref
+echo leak_into_s_pa = $&leak_s_at_vs
 echo leak_into_s_max_pa = $&leak_s_max
 echo leak_into_s_min_pa = $&leak_s_min
 .endc
