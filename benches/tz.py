@@ -1,0 +1,250 @@
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from throic import MeasurementError
+from throic.transimpedance import (bias_faults, delivered_current, failures, figures, out_faults, reach_faults,
+                                   window_faults)
+from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
+
+LOW_A = 2e-9
+HIGH_A = 6e-9
+TRIM_LINES = (1, 3)
+ROW_LINES = (1, 2)
+# these follow the header, and ngspice keeps the last .temp and the last value of a parameter
+TRIM_CONDITIONS = [".temp 27", ".param vdd=1.2", ".param vdet=1.2"]
+ROW_CONDITIONS = [".param vdet={vdd}"]
+SETTLED_TOLERANCE = 0.005
+BENCH_TOLERANCE = 0.005
+SEARCH_START = (0.4, 0.75)
+SEARCH_RESIDUAL_A = 1e-9
+STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
+
+SEARCH_CONTROL = """
+* pins at the end of line 1's search window
+let settle = first + 12u
+let blind = v(vdet) - v(bols)
+let pair_current = i(vs_source) + i(vcal)
+let s_error = v(xcol.s) - v(vs)
+meas tran vgi_pin find v(vgi) at=$&settle
+meas tran vgs_pin find v(vgs) at=$&settle
+meas tran active_drop find v(bola) at=$&settle
+meas tran blind_drop find blind at=$&settle
+meas tran residual find pair_current at=$&settle
+meas tran s_reset find s_error at=$&settle
+print vgi_pin
+print vgs_pin
+print active_drop
+print blind_drop
+print residual
+print s_reset
+"""
+SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_reset"]
+
+LINE_CONTROL = """
+* line {k}, from CLAMP falling to the hold
+meas tran start{k} when v(clamp)=$&half fall={k}
+meas tran end{k} when v(sh)=$&half fall={next}
+let read{k} = first + {k} * line + read
+meas tran held{k} find v(aout) at=$&read{k}
+let mid{k} = (start{k} + end{k}) / 2
+meas tran s_mid{k} find s_error at=$&mid{k}
+let finish{k} = end{k} - 200n
+meas tran out_end{k} find v(xcol.out) at=$&finish{k}
+print start{k}
+print end{k}
+print held{k}
+print s_mid{k}
+print out_end{k}
+"""
+LINE_FIGURES = ["start", "end", "held", "s_mid", "out_end"]
+
+CALIBRATION_SETUP = """
+let pad = @ccal[capacitance]
+print pad
+"""
+CALIBRATION_CONTROL = """
+meas tran sink{k} avg i(vcal) from=$&start{k} to=$&end{k}
+meas tran pad_start{k} find v(cal) at=$&start{k}
+meas tran pad_end{k} find v(cal) at=$&end{k}
+print sink{k}
+print pad_start{k}
+print pad_end{k}
+"""
+CALIBRATION_FIGURES = ["sink", "pad_start", "pad_end"]
+
+# The source's 20 fF carries S's own steps at the phase edges (several mV at CLAMP), and a window that starts
+# inside one reads up to 0.1 % of 6 nA more or less. The source and its resistance are what reach S.
+BENCH_SETUP = """
+let bench_signal = i(vbench) - @cbench[i]
+"""
+BENCH_CONTROL = """
+meas tran bench{k} avg bench_signal from=$&start{k} to=$&end{k}
+print bench{k}
+"""
+BENCH_FIGURES = ["bench"]
+
+
+def deck(title, conditions, code, pins, sources, stop, saves, control):
+    lines = [
+        f"throic transimpedance bench, {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        *conditions,
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/throic_column.sp",
+        f".include {ROOT}/build/seq/sequencer.sp",
+        f".include {ROOT}/benches/parts/timing.sp",
+        f".param code={code} hold=0 quiet=1 vgi_start={pins[0]:.6f} vgs_start={pins[1]:.6f}",
+        f".param low={LOW_A} high={HIGH_A}",
+        ".param search_end={first + line}",
+        ".csparam half={vdd / 2}",
+        f".include {ROOT}/benches/parts/pins.sp",
+        f".include {ROOT}/benches/parts/column_bench.sp",
+        f".include {ROOT}/benches/parts/pair.sp",
+        *sources,
+        "",
+        f".tran 20n {stop} 0 20n",
+        f".save {' '.join(saves)}",
+        "",
+        ".control",
+        "run",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(name, text, names):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"tz: {name} took {cpu:.1f} s of CPU", file=sys.stderr)
+    if done.returncode or failures(log):
+        problem = (failures(log) or [f"ngspice exited with {done.returncode}"])[0]
+        raise MeasurementError(f"{name}: {problem}; see {folder}/run.log")
+    try:
+        return figures(log, names)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}; see {folder}/run.log") from None
+
+
+def check(name, faults):
+    if faults:
+        raise MeasurementError(f"{name}: " + "; ".join(faults))
+
+
+def search(name, conditions):
+    """Pins from line 1's search window, with no current at CAL so that the pair alone is nulled.
+
+    At 125 C the injection gate's loop is the slow one and leaves a few hundred picoamperes at the end of the
+    window. The run that starts from these pins searches again and is held to the 10 pA limit.
+    """
+    saves = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
+    text = deck(f"bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START, ["ical cal_source 0 0"],
+                "{first + 12.2u}", saves, SEARCH_CONTROL)
+    found = simulate(name, text, SEARCH_FIGURES)
+    pins = found["vgi_pin"], found["vgs_pin"]
+    check(name, bias_faults(found["active_drop"], found["residual"], pins, pins, SEARCH_RESIDUAL_A))
+    return pins
+
+
+def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines):
+    """Line 1 at the low current with the search refining the pins, a later line at the high current with them held."""
+    control = SEARCH_CONTROL + setup
+    control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines)
+    names = SEARCH_FIGURES + figures_once
+    names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
+    saves = ["v(aout)", "v(xcol.out)", "v(xcol.s)", "v(vs)", "v(clamp)", "v(sh)", "v(vgi)", "v(vgs)", "v(bola)",
+             "v(vdet)", "v(bols)", "i(vs_source)", "i(vcal)", *saves]
+    text = deck(name, conditions, code, pins, sources, f"{{first + {lines[-1]} * line + read + 1u}}", saves, control)
+    found = simulate(name, text, names)
+    faults = bias_faults(found["active_drop"], found["residual"], (found["vgi_pin"], found["vgs_pin"]), pins)
+    faults += out_faults([found[f"out_end{k}"] for k in lines])
+    for k in lines:
+        faults += window_faults(found[f"start{k}"], found[f"end{k}"])
+    check(name, faults)
+    return found
+
+
+def trim():
+    """Code for 37.5 mV/nA from two calibration currents through CAL at 27 C and 1.2 V, read at code 16."""
+    pins = search("trim_search", TRIM_CONDITIONS)
+
+    # The sink is on from the operating point, so CAL starts at its conducting level. After the step CAL
+    # follows with a time constant of about 10 us, so line 2 is left to settle and line 3 is read. The
+    # charge that the pad still gives up in line 3 is counted.
+    found = read_lines("trim", TRIM_CONDITIONS, NOMINAL_CODE, pins, [f"ical cal_source 0 {STEP}"], ["v(cal)"],
+                       CALIBRATION_SETUP, CALIBRATION_CONTROL, ["pad"], CALIBRATION_FIGURES, TRIM_LINES)
+    currents = [delivered_current(found[f"sink{k}"], found[f"pad_start{k}"], found[f"pad_end{k}"],
+                                  found[f"start{k}"], found[f"end{k}"], found["pad"]) for k in TRIM_LINES]
+    check("trim", reach_faults(LOW_A, currents[0], SETTLED_TOLERANCE) + reach_faults(HIGH_A, currents[1], SETTLED_TOLERANCE))
+    readings = [(1e9 * current, found[f"held{k}"]) for k, current in zip(TRIM_LINES, currents)]
+    code, slope, expected = pick_code(readings, bank_from_netlist(os.environ["SIGNOFF_NETLIST"]))
+    return code, slope, expected, currents
+
+
+def transimpedance(code):
+    """Held-output slope at the row's temperature and supply, bench current at S, at the trimmed code."""
+    pins = search("search", ROW_CONDITIONS)
+    sources = [
+        "ical cal_source 0 0",
+        "vbench xcol.s bench 0",
+        f"ibench bench vs {STEP}",
+        "rbench bench vs 1g",
+        "cbench bench vs 20f",
+    ]
+    found = read_lines("measure", ROW_CONDITIONS, code, pins, sources, ["i(vbench)", "@cbench[i]"], BENCH_SETUP,
+                       BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
+    currents = [found[f"bench{k}"] for k in ROW_LINES]
+    check("measure", reach_faults(LOW_A, currents[0], BENCH_TOLERANCE) + reach_faults(HIGH_A, currents[1], BENCH_TOLERANCE))
+    return found, currents
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"tz: {', '.join(missing)} not set; the bench runs under signoff")
+    try:
+        code, trim_slope, expected, trim_currents = trim()
+        found, currents = transimpedance(code)
+        readings = [(1e9 * current, found[f"held{k}"]) for k, current in zip(ROW_LINES, currents)]
+        tz = slope_mv_per_na(readings)
+    except TrimRangeError as error:
+        sys.exit(f"tz: no trim code fits, {error}")
+    except MeasurementError as error:
+        sys.exit(f"tz: {error}")
+
+    print(f"trim_code = {code}")
+    print(f"trim_slope_mv_per_na = {trim_slope:.6g}")
+    print(f"trim_expected_mv_per_na = {expected:.6g}")
+    print(f"trim_low_na = {1e9 * trim_currents[0]:.6g}")
+    print(f"trim_high_na = {1e9 * trim_currents[1]:.6g}")
+    print(f"tz_mv_per_na = {tz:.6g}")
+    print(f"low_na = {1e9 * currents[0]:.6g}")
+    print(f"high_na = {1e9 * currents[1]:.6g}")
+    print(f"held_low_v = {found['held1']:.6g}")
+    print(f"held_high_v = {found['held2']:.6g}")
+    print(f"s_low_mv = {1000 * found['s_mid1']:.4g}")
+    print(f"s_high_mv = {1000 * found['s_mid2']:.4g}")
+    print(f"vgi_v = {found['vgi_pin']:.6g}")
+    print(f"vgs_v = {found['vgs_pin']:.6g}")
+    print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
+    print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
+    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+
+
+if __name__ == "__main__":
+    main()
