@@ -4,67 +4,130 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=S}
-C {iopin.sym} -200 20 0 0 {name=p2 lab=BOLA}
-C {iopin.sym} -200 40 0 0 {name=p3 lab=BOLS}
-C {ipin.sym} -200 60 0 0 {name=p4 lab=VGI}
-C {ipin.sym} -200 80 0 0 {name=p5 lab=VGS}
-C {iopin.sym} -200 100 0 0 {name=p6 lab=CAL}
-C {ipin.sym} -200 105 0 0 {name=p9 lab=PB}
-C {ipin.sym} -200 110 0 0 {name=p10 lab=NB}
-C {iopin.sym} -200 120 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -200 140 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MI l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {iopin.sym} 1040 -150 0 0 {name=p1 lab=S}
+C {iopin.sym} 80 300 0 1 {name=p2 lab=BOLA}
+C {iopin.sym} 80 -560 0 1 {name=p3 lab=BOLS}
+C {ipin.sym} 80 200 0 0 {name=p4 lab=VGI}
+C {ipin.sym} 80 -480 0 0 {name=p5 lab=VGS}
+C {iopin.sym} 80 80 0 1 {name=p6 lab=CAL}
+C {ipin.sym} 80 -100 0 0 {name=p7 lab=PB}
+C {ipin.sym} 80 -270 0 0 {name=p8 lab=NB}
+C {iopin.sym} 80 -640 0 1 {name=p9 lab=VDD}
+C {iopin.sym} 80 400 0 1 {name=p10 lab=VSS}
+N 80 -640 880 -640 {lab=VDD}
+N 880 -640 920 -640 {lab=VDD}
+N 920 -640 960 -640 {lab=VDD}
+N 80 400 880 400 {lab=VSS}
+N 880 400 940 400 {lab=VSS}
+N 940 400 960 400 {lab=VSS}
+N 80 -560 720 -560 {lab=BOLS}
+N 720 -560 760 -560 {lab=BOLS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -480 0 0 {name=MS l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-N 220 -30 220 -50 {lab=cascode}
-C {lab_pin.sym} 220 -50 0 0 {name=l1 sig_type=std_logic lab=cascode}
-N 180 0 160 0 {lab=VGI}
-C {lab_pin.sym} 160 0 0 0 {name=l2 sig_type=std_logic lab=VGI}
-N 220 30 220 50 {lab=BOLA}
-C {lab_pin.sym} 220 50 0 0 {name=l3 sig_type=std_logic lab=BOLA}
-N 220 0 240 0 {lab=VSS}
-C {lab_pin.sym} 240 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {200 um2 for 1/f noise, L = 10 um for the lowest threshold} 260 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MIC l=10u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+N 720 -510 720 -560 {lab=BOLS}
+N 720 -480 760 -480 {lab=BOLS}
+N 760 -480 760 -560 {lab=BOLS}
+N 80 -480 680 -480 {lab=VGS}
+N 720 -450 720 -410 {lab=ms_drain}
+N 720 -410 720 -370 {lab=ms_drain}
+N 720 -410 840 -410 {lab=ms_drain}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -340 0 1 {name=MSC l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=22p ad=19p ps=124.4u pd=103.8u}
-N 220 170 220 150 {lab=S}
-C {lab_pin.sym} 220 150 0 0 {name=l5 sig_type=std_logic lab=S}
-N 180 200 160 200 {lab=VGI}
-C {lab_pin.sym} 160 200 0 0 {name=l6 sig_type=std_logic lab=VGI}
-N 220 230 220 250 {lab=cascode}
-C {lab_pin.sym} 220 250 0 0 {name=l7 sig_type=std_logic lab=cascode}
-N 220 200 240 200 {lab=VSS}
-C {lab_pin.sym} 240 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {self-cascode at five times the W/L of MI, triples the output resistance at 125 C} 260 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MS l=10u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11p ad=11p ps=62.2u pd=62.2u}
-N 220 430 220 450 {lab=S}
-C {lab_pin.sym} 220 450 0 0 {name=l9 sig_type=std_logic lab=S}
-N 180 400 160 400 {lab=VGS}
-C {lab_pin.sym} 160 400 0 0 {name=l10 sig_type=std_logic lab=VGS}
-N 220 370 220 350 {lab=BOLS}
-C {lab_pin.sym} 220 350 0 0 {name=l11 sig_type=std_logic lab=BOLS}
-N 220 400 240 400 {lab=VDD}
-C {lab_pin.sym} 240 400 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {500 um2 for 1/f noise, L = 10 um for output resistance} 260 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+N 720 -340 680 -340 {lab=BOLS}
+C {lab_pin.sym} 680 -340 0 0 {name=l1 sig_type=std_logic lab=BOLS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -410 0 0 {name=MSB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-N 220 570 220 550 {lab=S}
-C {lab_pin.sym} 220 550 0 0 {name=l13 sig_type=std_logic lab=S}
-N 180 600 160 600 {lab=VGI}
-C {lab_pin.sym} 160 600 0 0 {name=l14 sig_type=std_logic lab=VGI}
-N 220 630 220 650 {lab=CAL}
-C {lab_pin.sym} 220 650 0 0 {name=l15 sig_type=std_logic lab=CAL}
-N 220 600 240 600 {lab=VSS}
-C {lab_pin.sym} 240 600 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {calibration sink, small so it adds little capacitance and leakage at S} 260 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=CWS model=cparasitic C=30f spiceprefix=X}
-N 200 770 200 750 {lab=S}
-C {lab_pin.sym} 200 750 0 0 {name=l17 sig_type=std_logic lab=S}
-N 200 830 200 850 {lab=VSS}
-C {lab_pin.sym} 200 850 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {wire load} 260 770 0 0 0.2 0.2 {}
+N 880 -440 880 -640 {lab=VDD}
+N 880 -410 920 -410 {lab=VDD}
+N 920 -410 920 -640 {lab=VDD}
+N 880 -380 880 -340 {lab=msc_gate}
+N 880 -340 880 -300 {lab=msc_gate}
+N 880 -340 760 -340 {lab=msc_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 -270 0 0 {name=MSN l=8u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.06p ad=3.06p ps=18.68u pd=18.68u}
+N 80 -270 840 -270 {lab=NB}
+N 880 -240 880 -220 {lab=VSS}
+N 880 -220 920 -220 {lab=VSS}
+N 880 -270 920 -270 {lab=VSS}
+N 920 -270 920 -220 {lab=VSS}
+C {lab_pin.sym} 920 -220 0 1 {name=l2 sig_type=std_logic lab=VSS}
+N 720 -310 720 -150 {lab=S}
+N 720 -150 720 -40 {lab=S}
+N 720 -40 720 30 {lab=S}
+N 720 -150 960 -150 {lab=S}
+N 960 -150 1040 -150 {lab=S}
+C {sg13g2_pr/cap_cpara.sym} 960 -120 0 0 {name=CWS model=cparasitic C=30f spiceprefix=X}
+N 960 -90 960 -70 {lab=VSS}
+C {lab_pin.sym} 960 -70 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -10 0 1 {name=MC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+N 360 -40 720 -40 {lab=S}
+N 360 20 360 80 {lab=CAL}
+N 360 80 80 80 {lab=CAL}
+N 400 -10 440 -10 {lab=VGI}
+N 440 -10 440 200 {lab=VGI}
+N 360 -10 320 -10 {lab=VSS}
+C {lab_pin.sym} 320 -10 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 60 0 1 {name=MIC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+N 720 60 680 60 {lab=VSS}
+C {lab_pin.sym} 680 60 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 720 90 720 140 {lab=mi_drain}
+N 720 140 720 170 {lab=mi_drain}
+N 720 140 840 140 {lab=mi_drain}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MI l=10u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+N 80 200 440 200 {lab=VGI}
+N 440 200 680 200 {lab=VGI}
+N 720 200 760 200 {lab=VSS}
+C {lab_pin.sym} 760 200 0 1 {name=l6 sig_type=std_logic lab=VSS}
+N 720 230 720 300 {lab=BOLA}
+N 720 300 80 300 {lab=BOLA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 140 0 0 {name=MIB l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+N 880 170 880 400 {lab=VSS}
+N 880 140 940 140 {lab=VSS}
+N 940 140 940 400 {lab=VSS}
+N 880 80 880 90 {lab=mic_gate}
+N 880 90 880 110 {lab=mic_gate}
+N 880 90 780 90 {lab=mic_gate}
+N 780 90 780 60 {lab=mic_gate}
+N 780 60 760 60 {lab=mic_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 50 0 0 {name=MIP l=8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+N 80 -100 810 -100 {lab=PB}
+N 810 -100 810 50 {lab=PB}
+N 810 50 840 50 {lab=PB}
+N 880 20 920 20 {lab=VDD}
+N 880 50 920 50 {lab=VDD}
+N 920 50 920 20 {lab=VDD}
+C {lab_pin.sym} 920 20 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 800 -410 0 0 {name=l8 sig_type=std_logic lab=ms_drain}
+C {lab_wire.sym} 820 -340 0 0 {name=l9 sig_type=std_logic lab=msc_gate}
+C {lab_wire.sym} 800 140 0 0 {name=l10 sig_type=std_logic lab=mi_drain}
+C {lab_wire.sym} 830 90 0 0 {name=l11 sig_type=std_logic lab=mic_gate}
+T {skimming, regulated cascode} 460 -620 0 0 0.3 0.3 {}
+T {injection, regulated cascode} 460 330 0 0 0.3 0.3 {}
+T {boosters} 980 -470 0 0 0.3 0.3 {}
+T {boosters} 980 120 0 0 0.3 0.3 {}
+T {calibration} 220 -80 0 0 0.3 0.3 {}
+T {40 um2 against the leakage and 1/f noise budgets} 200 -530 0 0 0.2 0.2 {}
+T {MS and MSC share one n-well tied to BOLS,\nso no well at VDD touches S} 440 -400 0 0 0.2 0.2 {}
+T {narrow drain on S, its junction in the BOLS well\nlimits the output resistance at 125 C} 440 -330 0 0 0.2 0.2 {}
+T {0.5 um2 of gate on the island, source-gate\nvoltage 0.27 to 0.44 V over the corners} 980 -430 0 0 0.2 0.2 {}
+T {about 0.2 uA at tt from NB} 980 -290 0 0 0.2 0.2 {}
+T {estimated wire load of S} 990 -120 0 0 0.2 0.2 {}
+T {little capacitance and leakage on S} 220 30 0 0 0.2 0.2 {}
+T {narrow drain on S, L = 1 um for gain} 460 100 0 0 0.2 0.2 {}
+T {200 um2 for 1/f noise} 460 230 0 0 0.2 0.2 {}
+T {holds MI drain between 0.31 V at ff_hot and 0.43 V at ss_cold,\n0.6 um2 of gate on the island} 980 150 0 0 0.2 0.2 {}
+T {1.25 reference units, about 0.2 uA at tt} 980 40 0 0 0.2 0.2 {}
