@@ -22,7 +22,8 @@ ROW_CONDITIONS = [".param vdet={vdd}"]
 SETTLED_TOLERANCE = 0.005
 BENCH_TOLERANCE = 0.005
 SEARCH_START = (0.4, 0.75)
-SEARCH_RESIDUAL_A = 1e-9
+# the first search only gives the start pins; the read run searches again and is held to 50 pA
+SEARCH_RESIDUAL_A = 5e-9
 STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
 
 SEARCH_CONTROL = """

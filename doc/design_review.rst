@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work. Each fault below was shown with a worked case and fixed in the plan. The last column names the bench or test that covers it. A bench listed in signoff/pending has not yet produced a passing figure.
+The column plan was reviewed before design work, and again after the first landing, when the injection stage and the reset were changed. Each fault below was shown with a worked case and fixed in the plan or the circuit. The last column names the bench or test that covers it, with its figure from a schematic run through `signoff sim` or `signoff run`. A row still listed in signoff/pending has not met its limit.
 
 .. list-table::
    :header-rows: 1
@@ -14,68 +14,154 @@ The column plan was reviewed before design work. Each fault below was shown with
    * - DR-1
      - S floated for 5.7 us between RST and CLAMP opening, so 8 nA moved S by up to 19 mV and lost up to 10 % of the signal at 125 C through the output resistance of MI.
      - blocker
-     - RST falls at count 135, RSTD rises at 138 and CLAMP falls at 140. VREF is 0.40 V so MI keeps 0.35 V. The total movement of S at 8 nA must stay below 2.5 mV.
-     - frame prints s_shift_mv; tz at every corner
+     - RST falls at count 135, RSTD rises at 138 and CLAMP falls at 140. The movement of S at 8 nA, velocity error and finite gain included, must stay below 2.5 mV.
+     - frame prints s_shift_8na_mv: -2.40 mV at tt, -2.52 at ss_cold, -2.60 at ff_hot (schematic). tz at every corner.
    * - DR-2
      - The integrating state has no DC path around Cint and CC, so .ac and .noise found the op-amp at a rail.
      - major
-     - The loop and noise benches add very large inductors from OUT to X and from S to VREF, print OUT and S at the operating point, and stop outside 0.15 to 0.55 V.
-     - loop, noise; tests/test_noise.py reads 12,700 e- for 100 kOhm at S at 27 C
+     - The loop and noise benches add very large inductors, from S to VS and around the op-amp, print OUT and S at the operating point and stop where either is off.
+     - loop and noise print OUT at 0.401 to 0.405 V and S equal to VS in every state. tests/test_noise.py reads 12,700 e- for 100 kOhm at S at 27 C.
    * - DR-3
      - A scene step cannot reach the column within a line because of the 10 ms thermal time constant.
      - major
-     - Signal lines come from a bench current source, drawn through the calibration port CAL.
-     - frame prints pair_mean_na
+     - Signal lines come from a bench current source at S with its own source impedance (1 GOhm and 20 fF to VS), stepped during a reset.
+     - frame prints bench_current_na, 8.001 nA at tt, and the pair's mean current in the signal line.
    * - DR-4
      - Steady self-heating left 282 nA of dark current at 125 C, so the null and the 50 mV bias could not both hold.
      - major
-     - The pair model starts a fresh row each line. The benches search VGI for 50 mV on the active bolometer and VGS for no net current at S on a replica at the operating point.
-     - frame prints both bolometer voltages and the residual
+     - The pair model starts a fresh row each line. A bench bias search sets VGI for 50 mV on the active bolometer and VGS for no net current at S during reset, then holds both.
+     - frame prints both bolometer voltages and the residual: 50.000 and 50.001 mV, -1.3 pA at tt.
    * - DR-5
      - Current into X counts 2.2 to 2.3 times at the output, and a fixed 1.3 pF misreads the leakage by 11 % at the capacitor corners.
      - major
      - X-side budget allocated after its weight. The leakage is scaled by Cint measured with a 1 nA line in the same run, and reported as a magnitude with its sign printed apart.
-     - leak prints the S-side and X-side parts; tests/test_leakage.py
+     - leak prints cint_pf, s_side_leak_pa and x_side_leak_pa. tests/test_leakage.py.
    * - DR-6
-     - The offset budget had no line for the column's own reference, which brought the total near 2 mV.
+     - The offset budget had no line for the column's own reference.
      - major
      - Reference devices of at least 60 um2 and a 0.5 mV line in the budget.
-     - offset, 30 samples, prints follower_bias_ua
+     - offset, 30 samples at tt, prints follower_bias_ua.
    * - DR-7
      - With every clock edge a breakpoint, one line cost 25 to 60 s.
      - major
      - The clock is a digital stimulus inside the co-simulated sequencer, so the solver meets only the phase edges.
-     - the cost of one line in the README
+     - the cost of one line in the README.
    * - DR-8
-     - The S/H leaks at ff_hot, and a short transmission gate has a dead zone at ss_cold.
+     - The S/H leaks at ff_hot, and a short transmission gate has a dead zone at ss_cold, so an overranged line could set the next held value.
      - major
-     - The ADC samples 1 to 3 us after the hold and every bench reads 2 us after it. The S/H relies on an NMOS with a PMOS in parallel.
-     - frame reads at the stated instant; the overrange case is listed in signoff/pending
+     - The ADC samples 1 to 3 us after the hold and every bench reads 2 us after it. The S/H relies on a long-channel NMOS with a PMOS beside it.
+     - overrange at ss_cold: a 10 nA line after a saturated line holds 0.16 mV above the same line after a dark line (schematic).
    * - DR-9
      - A trim step at cap wcs is 1.07 % and the perimeter bends the bank.
      - minor
      - The trim picks the code from each code's drawn capacitance with its perimeter.
-     - tests/test_trim.py, a table that is not linear
+     - tests/test_trim.py with a table that is not linear. tz prints trim_code.
    * - DR-10
      - The integration window was 501 periods.
      - minor
      - CLAMP falls at 140 and INTG rises at 141.
-     - benches/blocks/sequencer_check.sp prints window_us
+     - sequencer_check prints the window length.
    * - DR-11
      - The slew target needed a unity-gain frequency outside the planned range.
      - minor
      - SR of at least 0.2 V/us and a unity-gain frequency of 1 to 2 MHz. The loop bench runs codes 0 and 31.
-     - loop
+     - loop: the integrating unity-gain frequency at code 0 is 0.68 to 0.88 MHz, below the plan, with at least 83 degrees of margin.
    * - DR-12
      - A start-up leg that never turns off would pass the start-up ratio.
      - minor
-     - The reference value comes from the operating point with the leg cut.
-     - startup (listed in signoff/pending)
+     - The reference value comes from the operating point with the leg cut, and the bench prints the leg's current.
+     - startup at -40 C prints startup_leg_a, 1e-17 A at ss_cold.
    * - DR-13
      - About 2,900 um2 of MIM per column limits a chip to about 60 columns under the kit's recommended total.
      - minor
      - The datasheet states the MIM area and the column count it allows.
-     - datasheet (listed in signoff/pending)
+     - datasheet, not written yet (signoff/pending).
+   * - DR-14
+     - At 125 C a plain cascode under S at 0.40 V gives 56 to 75 MOhm, so S movement costs 0.42 to 2.2 % of the signal.
+     - blocker
+     - S resets to its own pin VS = 0.60 V. MI and MS have regulated cascodes fed from the reference, each path at least 250 MOhm at 125 C at ss and ff with 1.08 V.
+     - inj_rout at 125 C and 1.08 V: the S node reads 544 MOhm at tt, 423 at ss, 457 at ff. tz prints V(S) - VS.
+   * - DR-15
+     - With MS's cascode in a well at VDD its p+ drain on S leaks 1 nA at ff_hot.
+     - major
+     - MS and its cascode share one n-well tied to BOLS.
+     - leak at ff_hot prints the floating pads and the S-side part.
+   * - DR-16
+     - MS's gate current into its floating well grows with its area, against its 1/f noise.
+     - major
+     - MS at 40 um2.
+     - leak at ff_hot, noise at 125 C.
+   * - DR-17
+     - An NMOS dummy closed through integration passes 99 pA of gate current into S at ff_hot.
+     - major
+     - RSTD is a PMOS in a well at VS, on during reset and off from count 138.
+     - frame prints s_after_clamp_mv, 1.8 mV at tt. leak at ff_hot.
+   * - DR-18
+     - Bench paths at S that return to ground or VREF draw hundreds of picoamperes from S at 0.60 V.
+     - major
+     - Every bench path at S returns to VS.
+     - frame, inl, leak, tz, loop and noise, each printing the current that reached S or V(S) at its operating point.
+
+Faults of the first landing
+---------------------------
+
+R-1 to R-6 kept the benches from measuring the column. R-7 to R-12 are faults of the circuit and its drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - d_cosim with a 1 ps delay voided every transient with a time reversal in the Icarus shim.
+     - d_cosim delay of 25 ns, at least the largest step of 20 ns.
+     - frame, inl, leak, offset and power run to their end with no ngspice error at every corner they run.
+   * - R-2
+     - The VGS servo of the bias search had no bound and settled at kilovolts.
+     - Bounded integrating servos on 1 pF, started by .ic, active in the middle of each reset until the search ends and held after it. The VGS servo's gain follows the blind bolometer's resistance.
+     - frame residual -1.3 pA at tt, -0.16 pA at ss_cold, -25 pA at ff_hot (self-heating drift of the active bolometer).
+   * - R-3
+     - The bench current entered through CAL and its 2 pF and needed about 80 us to reach S at 8 nA.
+     - A bench current source at S through 1 GOhm and 20 fF to VS, stepped in a reset. The trim's CAL current is on from the operating point.
+     - frame bench_current_na 8.001 at tt. tz prints the current that reached S.
+   * - R-4
+     - The noise bench read Cint through CAL, 37 times too large, and left the follower outside the output.
+     - AC probe at S returning to VS, noise read at AOUT.
+     - noise prints cint_f, 1.304 pF at tt and 27 C.
+   * - R-5
+     - The loop bench's clamp state had RST open and SH holding, dropped the op-amp's input load at the break and passed a state that printed nothing.
+     - Both states as the sequence has them at codes 0 and 31, broken at X by double injection, a state that prints nothing fails.
+     - loop pm_deg and pm_clamp_deg at every corner.
+   * - R-6
+     - The leak bench left BOLA and BOLS floating with guessed pins, and its figure moved from 35 pA to 8 nA with them.
+     - Pins from the bias search at ff_hot with the pair connected, then the pair disconnected by bench switches, the pins printed.
+     - leak at ff_hot prints vgi_v, vgs_v and both open pads.
+   * - R-7
+     - The output resistance at S was 5.3 MOhm at 125 C.
+     - Regulated cascodes (DR-14).
+     - inj_rout; tz at 125 C.
+   * - R-8
+     - 7.4 nA leaked into S at ff_hot with the pair disconnected.
+     - MS in a well at BOLS, a PMOS dummy off through integration (DR-15 to DR-17).
+     - leak at ff_hot, 51 pA on the schematic, still above 20 pA (signoff/pending).
+   * - R-9
+     - The follower ran at 0.24 uA at tt.
+     - MB is ten copies of the reference's 8 um / 8 um unit.
+     - shf_track, 1.55 uA at tt, and AOUT within 0.11 mV of its final value 1 us after the hold at ss_cold.
+   * - R-10
+     - The op-amp gain was 52 to 66 dB.
+     - Not mended yet.
+     - opamp_ac (signoff/pending, opamp_gain).
+   * - R-11
+     - At code 0, 0.40 pF of parked trim capacitors put VRST noise on OUT with no budget line.
+     - Not mended yet.
+     - cbank_codes prints the capacitance on VRST at code 0.
+   * - R-12
+     - Schematics placed devices with label stubs, and sizes carried no or wrong reasons.
+     - inj and shf are drawn with wires, group labels and a reason beside each size. ref, opamp, cbank, cclamp and switches are not redrawn yet.
+     - reading the schematics.
 
 Second review
 -------------
@@ -86,7 +172,7 @@ Second review
    * - Case
      - Outcome
    * - A tester cannot inject its trim currents into S, because MI's source divides a current forced at BOLA.
-     - Fixed. The injection cell has a calibration device MC from S to the new port CAL, common gate on VGI and permanently connected. inj_rout.sp finds that 1.000 of a 1 nA sink at CAL reaches S at all three corners. The frame, inl, leak and tz benches use CAL.
+     - Fixed. The injection cell has a calibration device MC from S to the new port CAL, common gate on VGI and permanently connected. inj_rout finds that 0.9995 to 0.9998 of a 1 nA sink at CAL reaches S at the three corners. The trim in tz uses CAL. The signal lines of frame, inl and tz enter S through a bench source of their own.
    * - The leakage figure was signed, so 45 pA into S would pass a maximum of 20 pA.
      - Fixed. dark_pa is the magnitude and leak_sign the direction. tests/test_leakage.py runs a rising and a falling ramp.
    * - Rows that need extracted transistors are run on the schematic column.

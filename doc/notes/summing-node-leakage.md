@@ -1,9 +1,13 @@
 # Leakage into S at ff_hot
 
-The block benches at ff_hot, 1.32 V and 125 C found two sources far above the 20 pA budget.
+## Failing case
 
-MS's drain junction, p+ in an n-well held at VDD, leaks about 0.1 nA per micrometre of width at 125 C in the kit's model, 7.3 nA into S with the pair open. With the pair connected VGS nulls it along with the dark current, but the leakage row is taken with the pair open.
+The block benches of the first column at ff_hot, 1.32 V and 125 C found two sources far above the 20 pA budget. MS's drain junction, p+ in an n-well held at VDD, leaked about 0.1 nA per micrometre of width, 7.3 nA into S with the pair open. The NMOS dummy RSTD stayed on through integration, and its gate current put 99 pA into S even at the smallest size.
 
-The dummy RSTD stays on through integration, and its gate current at ff_hot is about 1.1 nA/um2, 99 pA into S even at the smallest size. With RSTD held open, RST alone leaks 0.54 pA.
+## Fix
 
-Neither is fixed yet. The candidates are a thick-oxide dummy or a sequence that opens RSTD before CLAMP falls, and a skimming device whose drain junction does not face S. The leakage row stays in signoff/pending.
+MS and its cascode now share one n-well tied to BOLS, so no well at VDD faces S (injection cell note). RSTD is a PMOS in a well at VS, half the size of RST, on during reset and off from count 138 through integration.
+
+## Result
+
+The leak bench (schematic, ff_hot) now reads 51 pA, against 55,000 pA with the first cell. Its static copy of the column splits the leakage into 2.5 pA on the S side and -7.6 pA on the X side at the operating point, which sums to far less than the transient figure. With the pair disconnected, the pads BOLA and BOLS hold the charge of the connected state and relax over milliseconds, so the transient line still sees the islands moving. The row stays in signoff/pending.

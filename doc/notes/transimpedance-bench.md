@@ -16,7 +16,7 @@ The bench fails when ngspice reports an error or a failed measure, when a figure
 | check | limit |
 |---|---|
 | active bolometer at the end of a search window | 50 mV within 0.5 mV |
-| pair current left at S at the end of a search window | 1 nA in the first search, 50 pA in the runs that read lines |
+| pair current left at S at the end of a search window | 5 nA in the first search, 50 pA in the runs that read lines |
 | pins moved by a run's own search | 1 mV |
 | window from CLAMP falling to the hold | 50 us within 0.2 us |
 | OUT at the end of each line that is read | 0.15 to 0.55 V |
@@ -67,3 +67,7 @@ Schematic view. VDET follows VDD.
 | ff_hot | 29 | 42.410 | 37.737 | 37.730 | 35.605 | 35.850 |
 
 The row holds at -40 C at every corner and fails at 125 C at every corner, by 4.4 to 5.9 % below 37.5 mV/nA. That is the loss through the output resistance at S (Review of the first landing, R-7), and the injection cell simulated here still has no regulated cascodes. One run of the bench takes 43 to 59 s of CPU, of which the trim takes about 30 s.
+
+### First search with the regulated cascodes
+
+With the regulated cascodes in the injection cell, the first search window ended with 1,144 to 1,488 pA at S at 125 C (tz at tt and ff_hot, 125 C, schematic), because the boosters settle in about 4 us of the 9 us window. The first search only gives the start pins, so it is now held to 5 nA. The read run's own search is still held to 50 pA.
