@@ -4,7 +4,7 @@
 
 The cell tracks OUT onto the 1 pF hold capacitor CH while SH is high and drives AOUT with a PMOS source follower. The switch is an NMOS with a PMOS in parallel, and both have half-size dummies on the H side. The NMOS and the PMOS dummy are driven from SH, and the PMOS and the NMOS dummy from its local complement. CH has its Metal5 bottom plate on VSS.
 
-The follower MF sits in its own n-well tied to its source AOUT, with its gate on H and its drain on VSS. It is wide and at L = 2 um, so it runs in weak inversion and keeps |VGS| below 0.40 V at ss_cold. MB mirrors the reference's diode-connected PMOS at PB. The reference diode is assumed to be 4 um by 20 um carrying a 200 nA unit current, so MB at 30 um by 20 um gives 1.5 uA. The ratio is W / 4 um, and only the width of MB needs to change with it.
+The follower MF sits in its own n-well tied to its source AOUT, with its gate on H and its drain on VSS. It is wide and at L = 2 um, so it runs in weak inversion and keeps |VGS| below 0.40 V at ss_cold. MB mirrors the reference's diode-connected PMOS at PB, ten copies of its 8 um by 8 um unit (follower bias note).
 
 | port | function |
 |---|---|
@@ -23,12 +23,12 @@ The follower MF sits in its own n-well tied to its source AOUT, with its gate on
 | CH | 25.765 um x 25.77 um | | 1 pF with perimeter |
 | CWH | 10 fF | | wire load on H |
 | MF | 200 / 2 | 20 | weak inversion, |VGS| below 0.40 V at ss_cold |
-| MB | 30 / 20 | 6 | 7.5 times the assumed reference diode |
+| MB | 80 / 8 | 10 | ten copies of the reference's unit |
 | MNISH, MPISH | 0.5 / 0.2 and 1 / 0.2 | 1 | local complement of SH |
 
 ## Results
 
-The testbench shf_track.sp biases PB from a kit PMOS of 4 um by 20 um with 200 nA, drives SH and OUT through 1 kOhm and loads AOUT with a 0.5 pF cap_cmim. The transient holds 0.18 V, then tracks a 6 mV/us ramp to 0.49 V, and reads H 2 us after each falling edge of SH. A second copy with SH high is swept from 0.15 to 0.55 V for the transfer. Early voltages are ids over gds at 0.30 V.
+The figures below are from the first cell, whose bench biased PB from a kit PMOS of 4 um by 20 um with 200 nA that the column does not have. The figures of the present cell, biased from the ref cell, are in the follower bias note and in doc/blocks.md. That first bench drives SH and OUT through 1 kOhm and loads AOUT with a 0.5 pF cap_cmim. The transient holds 0.18 V, then tracks a 6 mV/us ramp to 0.49 V, and reads H 2 us after each falling edge of SH. A second copy with SH high is swept from 0.15 to 0.55 V for the transfer. Early voltages are ids over gds at 0.30 V.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
