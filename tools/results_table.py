@@ -20,7 +20,23 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def table(values_path, limits_path, pending_path, run_name):
+def by_corner(readings):
+    corners = {}
+    for reading in readings:
+        corner, _, condition = reading["where"].partition(" ")
+        corners.setdefault(corner.rstrip(","), []).append((condition.strip(), float(reading["value"])))
+    return corners
+
+
+def corner_text(corner, values):
+    if len(values) == 1:
+        condition, value = values[0]
+        return f"{corner}{' ' + condition if condition else ''}: {value:.5g}"
+    numbers = [value for _, value in values]
+    return f"{corner}: {min(numbers):.5g} to {max(numbers):.5g} over {len(numbers)} points"
+
+
+def table(values_path, limits_path, pending_path):
     limits = {row["name"]: row for row in tomllib.loads(pathlib.Path(limits_path).read_text())["spec"]}
     with open(values_path, newline="") as stream:
         readings = list(csv.DictReader(stream))
@@ -28,13 +44,13 @@ def table(values_path, limits_path, pending_path, run_name):
         raise SystemExit(f"results_table: {values_path} holds no figure")
     pending = {line.split()[0].split(":")[-1] for line in pathlib.Path(pending_path).read_text().splitlines()
                if line.strip() and not line.startswith("#") and line.startswith("throic:spec:")}
-    lines = ["| row | limit | unit | figures (where: value) | view | status |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | unit | figures by corner | view | status |", "|---|---|---|---|---|---|"]
     for name, row in limits.items():
         found = [reading for reading in readings if reading["row"] == name]
         if not found:
-            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not measured in {run_name} | | pending |")
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not built | | pending |")
             continue
-        figures = "; ".join(f"{reading['where']}: {float(reading['value']):.4g}" for reading in found)
+        figures = "; ".join(corner_text(corner, values) for corner, values in by_corner(found).items())
         views = ", ".join(sorted({VIEW.get(reading["netlist"], reading["netlist"]) for reading in found}))
         status = "stretch" if row.get("stretch") else ("pending" if name in pending else "met")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {figures} | {views} | {status} |")
@@ -50,7 +66,7 @@ def main():
     text = pathlib.Path(args.readme).read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"results_table: {args.readme} has no results table markers")
-    body = table(args.values, ROOT / "signoff/throic.limits.toml", ROOT / "signoff/pending", args.run)
+    body = table(args.values, ROOT / "signoff/throic.limits.toml", ROOT / "signoff/pending")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     note = f"Figures from {args.run}."
