@@ -65,7 +65,7 @@ The column plan was reviewed before design work, and again after the first landi
      - The slew target needed a unity-gain frequency outside the planned range.
      - minor
      - SR of at least 0.2 V/us and a unity-gain frequency of 1 to 2 MHz. The loop bench runs codes 0 and 31.
-     - loop: the integrating unity-gain frequency at code 0 is 0.68 to 0.88 MHz, below the plan, with at least 83 degrees of margin.
+     - loop: the integrating unity-gain frequency at code 0 was 0.68 to 0.88 MHz, below the plan (runs before the regulated cascodes). The clean-clone sign-off run gives 84 to 94 degrees integrating and 70 to 84 degrees clamped.
    * - DR-12
      - A start-up leg that never turns off would pass the start-up ratio.
      - minor
