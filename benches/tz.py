@@ -1,15 +1,9 @@
 import os
-import pathlib
-import resource
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
+from column_runs import check, deck, environment, simulate
 from throic import MeasurementError
-from throic.transimpedance import (bias_faults, delivered_current, failures, figures, out_faults, reach_faults,
-                                   window_faults)
+from throic.transimpedance import bias_faults, delivered_current, out_faults, reach_faults, window_faults
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
 
 LOW_A = 2e-9
@@ -24,6 +18,7 @@ BENCH_TOLERANCE = 0.005
 SEARCH_START = (0.4, 0.75)
 # the first search only gives the start pins; the read run searches again and is held to 50 pA
 SEARCH_RESIDUAL_A = 5e-9
+PARAMETERS = [f".param low={LOW_A} high={HIGH_A}"]
 STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
 
 SEARCH_CONTROL = """
@@ -91,62 +86,6 @@ print bench{k}
 BENCH_FIGURES = ["bench"]
 
 
-def deck(title, conditions, code, pins, sources, stop, saves, control):
-    lines = [
-        f"throic transimpedance bench, {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        *conditions,
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/spice/throic_column.sp",
-        f".include {ROOT}/build/seq/sequencer.sp",
-        f".include {ROOT}/benches/parts/timing.sp",
-        f".param code={code} hold=0 quiet=1 vgi_start={pins[0]:.6f} vgs_start={pins[1]:.6f}",
-        f".param low={LOW_A} high={HIGH_A}",
-        ".param search_end={first + line}",
-        ".csparam half={vdd / 2}",
-        f".include {ROOT}/benches/parts/pins.sp",
-        f".include {ROOT}/benches/parts/column_bench.sp",
-        f".include {ROOT}/benches/parts/pair.sp",
-        *sources,
-        "",
-        f".tran 20n {stop} 0 20n",
-        f".save {' '.join(saves)}",
-        "",
-        ".control",
-        "run",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def simulate(name, text, names):
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"tz: {name} took {cpu:.1f} s of CPU", file=sys.stderr)
-    if done.returncode or failures(log):
-        problem = (failures(log) or [f"ngspice exited with {done.returncode}"])[0]
-        raise MeasurementError(f"{name}: {problem}; see {folder}/run.log")
-    try:
-        return figures(log, names)
-    except MeasurementError as error:
-        raise MeasurementError(f"{name}: {error}; see {folder}/run.log") from None
-
-
-def check(name, faults):
-    if faults:
-        raise MeasurementError(f"{name}: " + "; ".join(faults))
-
-
 def search(name, conditions):
     """Pins from line 1's search window, with no current at CAL so that the pair alone is nulled.
 
@@ -154,9 +93,9 @@ def search(name, conditions):
     window. The run that starts from these pins searches again and is held to the 10 pA limit.
     """
     saves = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
-    text = deck(f"bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START, ["ical cal_source 0 0"],
-                "{first + 12.2u}", saves, SEARCH_CONTROL)
-    found = simulate(name, text, SEARCH_FIGURES)
+    text = deck(f"transimpedance bench, bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START,
+                ["ical cal_source 0 0"], "{first + 12.2u}", saves, SEARCH_CONTROL, PARAMETERS)
+    found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
     check(name, bias_faults(found["active_drop"], found["residual"], pins, pins, SEARCH_RESIDUAL_A))
     return pins
@@ -170,8 +109,9 @@ def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, fi
     names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
     saves = ["v(aout)", "v(xcol.out)", "v(xcol.s)", "v(vs)", "v(clamp)", "v(sh)", "v(vgi)", "v(vgs)", "v(bola)",
              "v(vdet)", "v(bols)", "i(vs_source)", "i(vcal)", *saves]
-    text = deck(name, conditions, code, pins, sources, f"{{first + {lines[-1]} * line + read + 1u}}", saves, control)
-    found = simulate(name, text, names)
+    text = deck(f"transimpedance bench, {name}", conditions, code, pins, sources,
+                f"{{first + {lines[-1]} * line + read + 1u}}", saves, control, PARAMETERS)
+    found = simulate(name, text, names, "tz")
     faults = bias_faults(found["active_drop"], found["residual"], (found["vgi_pin"], found["vgs_pin"]), pins)
     faults += out_faults([found[f"out_end{k}"] for k in lines])
     for k in lines:
@@ -215,9 +155,7 @@ def transimpedance(code):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"tz: {', '.join(missing)} not set; the bench runs under signoff")
+    environment("tz")
     try:
         code, trim_slope, expected, trim_currents = trim()
         found, currents = transimpedance(code)

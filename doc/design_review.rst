@@ -136,7 +136,7 @@ R-1 to R-6 kept the benches from measuring the column. R-7 to R-12 are faults of
      - loop pm_deg and pm_clamp_deg at every corner.
    * - R-6
      - The leak bench left BOLA and BOLS floating with guessed pins, and its figure moved from 35 pA to 8 nA with them.
-     - Pins from the bias search at ff_hot with the pair connected, then the pair disconnected by bench switches, the pins printed.
+     - Pins from a bias search with the pair connected, in a run of its own, then a run on those pins with the pair disconnected from its operating point, the pins printed.
      - leak at ff_hot prints vgi_v, vgs_v and both open pads.
    * - R-7
      - The output resistance at S was 5.3 MOhm at 125 C.
@@ -145,7 +145,7 @@ R-1 to R-6 kept the benches from measuring the column. R-7 to R-12 are faults of
    * - R-8
      - 7.4 nA leaked into S at ff_hot with the pair disconnected.
      - MS in a well at BOLS, a PMOS dummy off through integration (DR-15 to DR-17).
-     - leak at ff_hot, 51 pA on the schematic, still above 20 pA (signoff/pending).
+     - leak at ff_hot, 8.7 pA on the schematic.
    * - R-9
      - The follower ran at 0.24 uA at tt.
      - MB is ten copies of the reference's 8 um / 8 um unit.

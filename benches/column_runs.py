@@ -1,0 +1,76 @@
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from throic import MeasurementError
+from throic.transimpedance import failures, figures
+
+
+def deck(title, conditions, code, pins, sources, stop, saves, control, parameters=(), pair="pair.sp",
+         search_end="{first + line}"):
+    """A whole-column deck with the co-simulated sequencer under signoff's header and netlist."""
+    lines = [
+        f"throic {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        *conditions,
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/throic_column.sp",
+        f".include {ROOT}/build/seq/sequencer.sp",
+        f".include {ROOT}/benches/parts/timing.sp",
+        f".param code={code} hold=0 quiet=1 vgi_start={pins[0]:.6f} vgs_start={pins[1]:.6f}",
+        *parameters,
+        f".param search_end={search_end}",
+        ".csparam half={vdd / 2}",
+        f".include {ROOT}/benches/parts/pins.sp",
+        f".include {ROOT}/benches/parts/column_bench.sp",
+        f".include {ROOT}/benches/parts/{pair}",
+        *sources,
+        "",
+        f".tran 20n {stop} 0 20n",
+        f".save {' '.join(saves)}",
+        "",
+        ".control",
+        "run",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(name, text, names, bench):
+    """Run one deck in its own folder and ngspice process; its transient is the process's first analysis."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{bench}: {name} took {cpu:.1f} s of CPU", file=sys.stderr)
+    if done.returncode or failures(log):
+        problem = (failures(log) or [f"ngspice exited with {done.returncode}"])[0]
+        raise MeasurementError(f"{name}: {problem}; see {folder}/run.log")
+    try:
+        return figures(log, names)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}; see {folder}/run.log") from None
+
+
+def check(name, faults):
+    if faults:
+        raise MeasurementError(f"{name}: " + "; ".join(faults))
+
+
+def environment(bench):
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: {', '.join(missing)} not set; the bench runs under signoff")

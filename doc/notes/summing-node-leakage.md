@@ -10,4 +10,8 @@ MS and its cascode now share one n-well tied to BOLS, so no well at VDD faces S 
 
 ## Result
 
-The leak bench (schematic, ff_hot) now reads 51 pA, against 55,000 pA with the first cell. Its static copy of the column splits the leakage into 2.5 pA on the S side and -7.6 pA on the X side at the operating point, which sums to far less than the transient figure. With the pair disconnected, the pads BOLA and BOLS hold the charge of the connected state and relax over milliseconds, so the transient line still sees the islands moving. The row stays in signoff/pending.
+The leak bench searches the pins with the pair connected in a run of its own, then starts a second run on those pins with the pair disconnected from the operating point, a settling line, a dark line and a 1 nA line. It reads 8.7 pA at ff_hot (schematic), against 55,000 pA with the first cell, and 0.9 pA at tt and 2.1 pA at ss_cold. Its static copy of the column reads 5.8 pA into S and 7.6 pA into X at ff_hot.
+
+## Bench failures on the way
+
+The first leak bench of this column disconnected the pair inside the run, at the end of the search. The pads BOLA and BOLS then held the charge of the connected state and relaxed through the injection devices for milliseconds, so the dark line read 61 pA at tt and 43 pA at ss_cold, where junction and gate leakage is far smaller. Starting the measured run with the pair already disconnected lets the operating point place the pads and the cell's islands at their own equilibrium. The first line after that operating point is not a dark line either: read as one it gave 146 pA and a Cint of 1.53 pF at tt, because the column still settles from the operating point through it. The bench therefore reads lines 2 and 3.
