@@ -32,7 +32,7 @@ Figures from the signoff run of .ci/run on a clean clone on 2026-12-22 (SIGNOFF 
 | offset | at most 0.002 | V | tt sigma of 30 samples: 0.00025045 | schematic | met |
 | noise | at most 30000 | e- rms | tt temp=125: 21845; ss_cold temp=125: 22353; ff_hot temp=125: 21320 | schematic | met |
 | noise_stretch | at most 20000 | e- rms | tt temp=27: 20580; ss_cold temp=27: 21091; ff_hot temp=27: 20065 | schematic | stretch |
-| leakage | at most 20 | pA | ff_hot: 51.382 | schematic | pending |
+| leakage | at most 20 | pA | ff_hot: 8.6938 | schematic | met |
 | phase_margin | at least 50 | deg | tt: 90.52; ss_cold: 94.16; ff_hot: 84.16 | schematic | met |
 | phase_margin_clamp | at least 50 | deg | tt: 76.57; ss_cold: 83.87; ff_hot: 69.52 | schematic | met |
 | startup | at least 0.9, at most 1.1 |  | tt temp=-40: 1; ss_cold temp=-40: 1; ff_hot temp=-40: 1 | schematic | met |
@@ -73,7 +73,7 @@ make test    # measurement and trim tests
 make blocks  # block benches at the three corners, and doc/blocks.md
 ```
 
-One simulated line of the whole column with its co-simulated sequencer costs about 9 s of CPU at tt on this machine (`make sim`, three lines and the operating point in 27 s). `.ci/run` took 4 minutes 20 seconds on a clean clone on 8 cores (25 minutes of CPU).
+One simulated line of the whole column with its co-simulated sequencer costs about 9 s of CPU at tt on this machine (`make sim`, three lines and the operating point in 27 s). `.ci/run` took 4 minutes 52 seconds on a clean clone on 8 cores (30 minutes of CPU).
 
 ## Tools
 
