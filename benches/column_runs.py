@@ -11,6 +11,29 @@ from throic import MeasurementError
 from throic.transimpedance import failures, figures
 
 
+SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_reset"]
+SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
+
+
+def search_control(settle):
+    """Control lines that print the pins and the pair at the end of a search window."""
+    lines = [
+        "* pins and pair at the end of the search window",
+        f"let settle = {settle}",
+        "let blind = v(vdet) - v(bols)",
+        "let pair_current = i(vs_source) + i(vcal)",
+        "let s_error = v(xcol.s) - v(vs)",
+        "meas tran vgi_pin find v(vgi) at=$&settle",
+        "meas tran vgs_pin find v(vgs) at=$&settle",
+        "meas tran active_drop find v(bola) at=$&settle",
+        "meas tran blind_drop find blind at=$&settle",
+        "meas tran residual find pair_current at=$&settle",
+        "meas tran s_reset find s_error at=$&settle",
+        *(f"print {name}" for name in SEARCH_FIGURES),
+    ]
+    return "\n" + "\n".join(lines) + "\n"
+
+
 def deck(title, conditions, code, pins, sources, stop, saves, control, parameters=(), pair="pair.sp",
          search_end="{first + line}"):
     """A whole-column deck with the co-simulated sequencer under signoff's header and netlist."""

@@ -2,7 +2,7 @@ import os
 import pathlib
 import sys
 
-from column_runs import check, deck, environment, simulate
+from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
 from throic import MeasurementError
 from throic.leakage import input_leakage, report
 from throic.series import read_columns
@@ -15,23 +15,8 @@ WINDOW = (19e-6, 63e-6)
 START_PINS = (0.4, 0.75)
 CONDITIONS = [".param vdet={vdd}"]
 
-SEARCH_CONTROL = """
-* pins at the end of line 2's search window
-let settle = first + line + 12u
-let blind = v(vdet) - v(bols)
-let pair_current = i(vs_source) + i(vcal)
-meas tran vgi_pin find v(vgi) at=$&settle
-meas tran vgs_pin find v(vgs) at=$&settle
-meas tran active_drop find v(bola) at=$&settle
-meas tran blind_drop find blind at=$&settle
-meas tran residual find pair_current at=$&settle
-print vgi_pin
-print vgs_pin
-print active_drop
-print blind_drop
-print residual
-"""
-SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual"]
+# two search windows, lines 1 and 2, as the measured run has none of its own
+SEARCH_CONTROL = search_control("first + line + 12u")
 
 # The pair is gone from the operating point on, so the floating pads and the injection cell's islands start
 # at their own equilibrium with the searched pins. Disconnected inside a run, the pads held the charge of the
@@ -90,9 +75,8 @@ def window(times, outputs, line):
 def main():
     environment("leak")
     try:
-        saves = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "i(vs_source)", "i(vcal)"]
         text = deck("leakage bench, bias search with the pair connected", CONDITIONS, CODE, START_PINS,
-                    ["ical cal_source 0 0"], "{first + line + 12.2u}", saves, SEARCH_CONTROL,
+                    ["ical cal_source 0 0"], "{first + line + 12.2u}", SEARCH_SAVES, SEARCH_CONTROL,
                     search_end="{first + 2 * line}")
         found = simulate("search", text, SEARCH_FIGURES, "leak")
         pins = found["vgi_pin"], found["vgs_pin"]

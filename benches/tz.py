@@ -1,7 +1,7 @@
 import os
 import sys
 
-from column_runs import check, deck, environment, simulate
+from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
 from throic import MeasurementError
 from throic.transimpedance import bias_faults, delivered_current, out_faults, reach_faults, window_faults
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
@@ -21,26 +21,7 @@ SEARCH_RESIDUAL_A = 5e-9
 PARAMETERS = [f".param low={LOW_A} high={HIGH_A}"]
 STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
 
-SEARCH_CONTROL = """
-* pins at the end of line 1's search window
-let settle = first + 12u
-let blind = v(vdet) - v(bols)
-let pair_current = i(vs_source) + i(vcal)
-let s_error = v(xcol.s) - v(vs)
-meas tran vgi_pin find v(vgi) at=$&settle
-meas tran vgs_pin find v(vgs) at=$&settle
-meas tran active_drop find v(bola) at=$&settle
-meas tran blind_drop find blind at=$&settle
-meas tran residual find pair_current at=$&settle
-meas tran s_reset find s_error at=$&settle
-print vgi_pin
-print vgs_pin
-print active_drop
-print blind_drop
-print residual
-print s_reset
-"""
-SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_reset"]
+SEARCH_CONTROL = search_control("first + 12u")
 
 LINE_CONTROL = """
 * line {k}, from CLAMP falling to the hold
@@ -92,9 +73,8 @@ def search(name, conditions):
     At 125 C the injection gate's loop is the slow one and leaves a few hundred picoamperes at the end of the
     window. The run that starts from these pins searches again and is held to the 10 pA limit.
     """
-    saves = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
     text = deck(f"transimpedance bench, bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START,
-                ["ical cal_source 0 0"], "{first + 12.2u}", saves, SEARCH_CONTROL, PARAMETERS)
+                ["ical cal_source 0 0"], "{first + 12.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
     found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
     check(name, bias_faults(found["active_drop"], found["residual"], pins, pins, SEARCH_RESIDUAL_A))
@@ -107,8 +87,7 @@ def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, fi
     control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines)
     names = SEARCH_FIGURES + figures_once
     names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
-    saves = ["v(aout)", "v(xcol.out)", "v(xcol.s)", "v(vs)", "v(clamp)", "v(sh)", "v(vgi)", "v(vgs)", "v(bola)",
-             "v(vdet)", "v(bols)", "i(vs_source)", "i(vcal)", *saves]
+    saves = [*SEARCH_SAVES, "v(aout)", "v(xcol.out)", "v(clamp)", "v(sh)", *saves]
     text = deck(f"transimpedance bench, {name}", conditions, code, pins, sources,
                 f"{{first + {lines[-1]} * line + read + 1u}}", saves, control, PARAMETERS)
     found = simulate(name, text, names, "tz")
