@@ -73,7 +73,7 @@ make test    # measurement and trim tests
 make blocks  # block benches at the three corners, and doc/blocks.md
 ```
 
-One simulated line of the whole column with its co-simulated sequencer costs about 9 s of CPU at tt on this machine (`make sim`, three lines and the operating point in 27 s). `.ci/run` took 4 minutes 52 seconds on a clean clone on 8 cores (30 minutes of CPU).
+One simulated line of the whole column with its co-simulated sequencer costs about 9 s of CPU at tt on this machine (`make sim`, three lines and the operating point in 27 s). `.ci/run` took 4 minutes 26 seconds on a clean clone on 8 cores (27 minutes of CPU).
 
 ## Tools
 
