@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists pair sequencer
+all: netlists pair sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,21 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# drawn core, one Magic script a block, each writing its GDS into build/layout
+DRAWN := opamp cbank cclamp switches
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
+
+.PHONY: layout
+layout: $(LAYOUTS)
+
+# Magic waits on its input after an error, so it reads /dev/null and its log decides
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1
+	@if grep -E '^Error|error while|invalid command' $(@D)/$*.log; then rm -f $@; exit 1; fi
+	@test -s $@
 
 .PHONY: test
 test:

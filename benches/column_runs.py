@@ -11,6 +11,8 @@ from throic import MeasurementError
 from throic.transimpedance import failures, figures
 
 
+LEAVES = ["ref", "inj", "opamp", "cbank", "cclamp", "switches", "shf"]
+
 SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_reset"]
 SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
 
@@ -34,6 +36,13 @@ def search_control(settle):
     return "\n" + "\n".join(lines) + "\n"
 
 
+def leaf_includes(netlist):
+    """Schematics of the leaf blocks that signoff's netlist does not supply in the configuration's view."""
+    text = pathlib.Path(netlist).read_text().lower()
+    supplied = {line.split()[1] for line in text.splitlines() if line.startswith(".subckt") and len(line.split()) > 1}
+    return [f".include {ROOT}/build/netlist/{leaf}.spice" for leaf in LEAVES if leaf not in supplied]
+
+
 def deck(title, conditions, code, pins, sources, stop, saves, control, parameters=(), pair="pair.sp",
          search_end="{first + line}"):
     """A whole-column deck with the co-simulated sequencer under signoff's header and netlist."""
@@ -42,6 +51,7 @@ def deck(title, conditions, code, pins, sources, stop, saves, control, parameter
         f".include {os.environ['SIGNOFF_HEADER']}",
         *conditions,
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        *leaf_includes(os.environ["SIGNOFF_NETLIST"]),
         f".include {ROOT}/spice/throic_column.sp",
         f".include {ROOT}/build/seq/sequencer.sp",
         f".include {ROOT}/benches/parts/timing.sp",

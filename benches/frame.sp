@@ -1,4 +1,11 @@
 throic frame bench, a warm-up and a dark line, then 8 nA beside the nulled pair, trim code 16
+.include $ROOT/build/netlist/ref.spice
+.include $ROOT/build/netlist/inj.spice
+.include $ROOT/build/netlist/opamp.spice
+.include $ROOT/build/netlist/cbank.spice
+.include $ROOT/build/netlist/cclamp.spice
+.include $ROOT/build/netlist/switches.spice
+.include $ROOT/build/netlist/shf.spice
 .include $ROOT/spice/throic_column.sp
 .include $ROOT/build/seq/sequencer.sp
 .include $ROOT/benches/parts/timing.sp

@@ -1,4 +1,11 @@
 throic loop bench, CTIA loop opened at X by double injection, integrating and clamped, codes 0 and 31
+.include $ROOT/build/netlist/ref.spice
+.include $ROOT/build/netlist/inj.spice
+.include $ROOT/build/netlist/opamp.spice
+.include $ROOT/build/netlist/cbank.spice
+.include $ROOT/build/netlist/cclamp.spice
+.include $ROOT/build/netlist/switches.spice
+.include $ROOT/build/netlist/shf.spice
 .include $ROOT/spice/throic_column.sp
 .param code=0 hold=0 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp

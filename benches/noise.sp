@@ -1,4 +1,11 @@
 throic noise bench, integrating with the sample-and-hold tracking, pair held at R0 and silent, trim code 16
+.include $ROOT/build/netlist/ref.spice
+.include $ROOT/build/netlist/inj.spice
+.include $ROOT/build/netlist/opamp.spice
+.include $ROOT/build/netlist/cbank.spice
+.include $ROOT/build/netlist/cclamp.spice
+.include $ROOT/build/netlist/switches.spice
+.include $ROOT/build/netlist/shf.spice
 .include $ROOT/spice/throic_column.sp
 .param code=16 hold=1 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp

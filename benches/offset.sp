@@ -1,4 +1,11 @@
 throic offset bench, one dark line with the pair disconnected, trim code 16
+.include $ROOT/build/netlist/ref.spice
+.include $ROOT/build/netlist/inj.spice
+.include $ROOT/build/netlist/opamp.spice
+.include $ROOT/build/netlist/cbank.spice
+.include $ROOT/build/netlist/cclamp.spice
+.include $ROOT/build/netlist/switches.spice
+.include $ROOT/build/netlist/shf.spice
 .include $ROOT/spice/throic_column.sp
 .include $ROOT/build/seq/sequencer.sp
 .include $ROOT/benches/parts/timing.sp

@@ -1,4 +1,11 @@
 throic overrange bench, a 10 nA line before and after a saturated line, trim code 16
+.include $ROOT/build/netlist/ref.spice
+.include $ROOT/build/netlist/inj.spice
+.include $ROOT/build/netlist/opamp.spice
+.include $ROOT/build/netlist/cbank.spice
+.include $ROOT/build/netlist/cclamp.spice
+.include $ROOT/build/netlist/switches.spice
+.include $ROOT/build/netlist/shf.spice
 .include $ROOT/spice/throic_column.sp
 .include $ROOT/build/seq/sequencer.sp
 .include $ROOT/benches/parts/timing.sp
