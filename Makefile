@@ -66,3 +66,8 @@ $(BLOCK_RUNS): all
 	@mkdir -p $(@D)
 	signoff sim signoff/throic.toml $(notdir $(@D)) --corner $(basename $(@F)) --out $(basename $@) -j 1 > $@ 2>&1; \
 		echo $$? > $(basename $@).status
+
+# each block's shortest bench at the crossings that the three corners leave out, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) tools/crossings.py build/crossings doc/crossings.md --jobs 4

@@ -3,11 +3,12 @@ import sys
 
 from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
 from throic import MeasurementError
-from throic.transimpedance import bias_faults, delivered_current, out_faults, reach_faults, window_faults
+from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults, reach_faults,
+                                   window_faults)
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
 
 LOW_A = 2e-9
-HIGH_A = 6e-9
+HIGH_A = 8e-9
 TRIM_LINES = (1, 3)
 ROW_LINES = (1, 2)
 # these follow the header, and ngspice keeps the last .temp and the last value of a parameter
@@ -15,6 +16,7 @@ TRIM_CONDITIONS = [".temp 27", ".param vdd=1.2", ".param vdet=1.2"]
 ROW_CONDITIONS = [".param vdet={vdd}"]
 SETTLED_TOLERANCE = 0.005
 BENCH_TOLERANCE = 0.005
+DARK_LIMIT_A = 10e-12
 SEARCH_START = (0.4, 0.75)
 # the first search only gives the start pins; the read run searches again and is held to 50 pA
 SEARCH_RESIDUAL_A = 5e-9
@@ -56,7 +58,7 @@ print pad_end{k}
 CALIBRATION_FIGURES = ["sink", "pad_start", "pad_end"]
 
 # The source's 20 fF carries S's own steps at the phase edges (several mV at CLAMP), and a window that starts
-# inside one reads up to 0.1 % of 6 nA more or less. The source and its resistance are what reach S.
+# inside one reads up to 0.1 % of the current more or less. The source and its resistance are what reach S.
 BENCH_SETUP = """
 let bench_signal = i(vbench) - @cbench[i]
 """
@@ -116,30 +118,45 @@ def trim():
     return code, slope, expected, currents
 
 
-def transimpedance(code):
-    """Held-output slope at the row's temperature and supply, bench current at S, at the trimmed code."""
-    pins = search("search", ROW_CONDITIONS)
-    sources = [
+def bench_sources(current):
+    return [
         "ical cal_source 0 0",
         "vbench xcol.s bench 0",
-        f"ibench bench vs {STEP}",
+        f"ibench bench vs {current}",
         "rbench bench vs 1g",
         "cbench bench vs 20f",
     ]
-    found = read_lines("measure", ROW_CONDITIONS, code, pins, sources, ["i(vbench)", "@cbench[i]"], BENCH_SETUP,
-                       BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
+
+
+def transimpedance(code):
+    """Held-output slope at the row's temperature and supply, bench current at S, at the trimmed code.
+
+    At 125 C the pair heats from line to line with its pins held, and the dark output moves by about 1 mV a
+    line. A dark run of the same lines with the source at zero gives each line's reference.
+    """
+    pins = search("search", ROW_CONDITIONS)
+    found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP), ["i(vbench)", "@cbench[i]"],
+                       BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
     currents = [found[f"bench{k}"] for k in ROW_LINES]
     check("measure", reach_faults(LOW_A, currents[0], BENCH_TOLERANCE) + reach_faults(HIGH_A, currents[1], BENCH_TOLERANCE))
-    return found, currents
+    dark = read_lines("dark", ROW_CONDITIONS, code, pins, bench_sources(0), ["i(vbench)", "@cbench[i]"],
+                      BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
+    check("dark", [f"{1e12 * dark[f'bench{k}']:.1f} pA reached S in dark line {k}" for k in ROW_LINES
+                   if abs(dark[f"bench{k}"]) > DARK_LIMIT_A])
+    return found, dark, currents
 
 
 def main():
     environment("tz")
     try:
         code, trim_slope, expected, trim_currents = trim()
-        found, currents = transimpedance(code)
-        readings = [(1e9 * current, found[f"held{k}"]) for k, current in zip(ROW_LINES, currents)]
-        tz = slope_mv_per_na(readings)
+        found, dark, currents = transimpedance(code)
+        nanoamperes = [1e9 * current for current in currents]
+        held = dark_referenced([found[f"held{k}"] for k in ROW_LINES], [dark[f"held{k}"] for k in ROW_LINES])
+        out = dark_referenced([found[f"out_end{k}"] for k in ROW_LINES], [dark[f"out_end{k}"] for k in ROW_LINES])
+        tz = slope_mv_per_na(list(zip(nanoamperes, held)))
+        out_tz = slope_mv_per_na(list(zip(nanoamperes, out)))
+        dark_slope = slope_mv_per_na([(current, dark[f"held{k}"]) for current, k in zip(nanoamperes, ROW_LINES)])
     except TrimRangeError as error:
         sys.exit(f"tz: no trim code fits, {error}")
     except MeasurementError as error:
@@ -151,12 +168,17 @@ def main():
     print(f"trim_low_na = {1e9 * trim_currents[0]:.6g}")
     print(f"trim_high_na = {1e9 * trim_currents[1]:.6g}")
     print(f"tz_mv_per_na = {tz:.6g}")
+    print(f"out_tz_mv_per_na = {out_tz:.6g}")
+    print(f"dark_slope_mv_per_na = {dark_slope:.6g}")
     print(f"low_na = {1e9 * currents[0]:.6g}")
     print(f"high_na = {1e9 * currents[1]:.6g}")
     print(f"held_low_v = {found['held1']:.6g}")
     print(f"held_high_v = {found['held2']:.6g}")
+    print(f"dark_low_v = {dark['held1']:.6g}")
+    print(f"dark_high_v = {dark['held2']:.6g}")
     print(f"s_low_mv = {1000 * found['s_mid1']:.4g}")
     print(f"s_high_mv = {1000 * found['s_mid2']:.4g}")
+    print(f"s_dark_mv = {1000 * dark['s_mid2']:.4g}")
     print(f"vgi_v = {found['vgi_pin']:.6g}")
     print(f"vgs_v = {found['vgs_pin']:.6g}")
     print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")

@@ -1,8 +1,8 @@
 import pytest
 
 from throic import MeasurementError
-from throic.transimpedance import (bias_faults, delivered_current, failures, figures, out_faults, reach_faults,
-                                   window_faults)
+from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, failures, figures, out_faults,
+                                   reach_faults, window_faults)
 from throic.trim import slope_mv_per_na
 
 LOG = """
@@ -129,3 +129,22 @@ def test_current_that_missed_s_is_reported(measured):
 
 def test_current_that_reached_s_passes():
     assert reach_faults(6e-9, 6.0008e-9, 0.005) == []
+
+
+def test_dark_drift_cancels_in_the_slope():
+    drift = [0.0, -0.00104]
+    held = [0.4 + 2 * 0.0375 + drift[0], 0.4 + 8 * 0.0375 + drift[1]]
+    dark = [0.4 + drift[0], 0.4 + drift[1]]
+    readings = list(zip([2.0, 8.0], dark_referenced(held, dark)))
+    assert slope_mv_per_na(readings) == pytest.approx(37.5)
+
+
+def test_dark_reference_is_subtracted_not_added():
+    assert dark_referenced([0.5, 0.7], [0.1, 0.3]) == pytest.approx([0.4, 0.4])
+    assert dark_referenced([0.1, 0.3], [0.5, 0.7]) == pytest.approx([-0.4, -0.4])
+
+
+@pytest.mark.parametrize("dark", [[0.1], [0.1, "nan"], [0.1, 0.2, 0.3]])
+def test_dark_run_that_does_not_match_fails(dark):
+    with pytest.raises(MeasurementError):
+        dark_referenced([0.5, 0.7], dark)

@@ -77,3 +77,10 @@ def reach_faults(wanted, measured, tolerance):
     if abs(measured - wanted) > tolerance * abs(wanted):
         return [f"{1e9 * measured:.4f} nA reached S where {1e9 * wanted:.4g} nA was meant"]
     return []
+
+
+def dark_referenced(held, dark):
+    """Held outputs less the dark run's outputs of the same lines, so that a drift from line to line cancels."""
+    held = checked(held, "held outputs")
+    dark = checked(dark, "dark outputs", count=len(held))
+    return [value - reference for value, reference in zip(held, dark)]

@@ -1,15 +1,16 @@
 # Transimpedance bench
 
-The bench tz trims the column once at 27 C and 1.2 V at the corner's process, then measures the held-output transimpedance at the trimmed code at the row's temperature and supply. It is a command bench (benches/tz.py). It writes four decks into its run folder and runs each one in its own ngspice process with the transient as the first analysis, because the Icarus shim of the co-simulated sequencer serves only the first analysis of a process.
+The bench tz trims the column once at 27 C and 1.2 V at the corner's process, then measures the held-output transimpedance at the trimmed code at the row's temperature and supply. It is a command bench (benches/tz.py). It writes five decks into its run folder and runs each one in its own ngspice process with the transient as the first analysis, because the Icarus shim of the co-simulated sequencer serves only the first analysis of a process.
 
 | run | conditions | simulated | result |
 |---|---|---|---|
 | trim_search | 27 C, VDD and VDET 1.2 V | line 1's search window | VGI and VGS with no current at CAL |
-| trim | as trim_search, code 16 | 3 lines | held outputs at 2 nA (line 1) and 6 nA (line 3) through CAL |
+| trim | as trim_search, code 16 | 3 lines | held outputs at 2 nA (line 1) and 8 nA (line 3) through CAL |
 | search | the row's temperature, VDD and VDET at the row's supply | line 1's search window | VGI and VGS |
-| measure | as search, trimmed code | 2 lines | held outputs at 2 nA (line 1) and 6 nA (line 2) from the bench source at S |
+| measure | as search, trimmed code | 2 lines | held outputs at 2 nA (line 1) and 8 nA (line 2) from the bench source at S |
+| dark | as measure, bench source at zero | 2 lines | each line's dark output |
 
-Each run after a search starts its servos at the pins that the search found and searches again in line 1's window. The pins are then held. The calibration sink is on from the operating point at 2 nA and steps to 6 nA in line 2's reset. The code comes from `pick_code` with the bank read from the cbank netlist. A code outside 0 to 31 stops the bench with the code that the slope would need. The bench source at S is the frame bench's (1 GOhm and 20 fF returning to VS) and steps in line 2's reset.
+Each run after a search starts its servos at the pins that the search found and searches again in line 1's window. The pins are then held. The calibration sink is on from the operating point at 2 nA and steps to 8 nA in line 2's reset. The code comes from `pick_code` with the bank read from the cbank netlist. A code outside 0 to 31 stops the bench with the code that the slope would need. The bench source at S is the frame bench's (1 GOhm and 20 fF returning to VS) and steps in line 2's reset. The slope is taken from each held output less the dark run's output of the same line, because at 125 C the pair heats from line to line with its pins held and the dark output moves by about 1 mV a line.
 
 The bench fails when ngspice reports an error or a failed measure, when a figure is missing, or when one of its checks fails.
 
@@ -20,7 +21,7 @@ The bench fails when ngspice reports an error or a failed measure, when a figure
 | pins moved by a run's own search | 1 mV |
 | window from CLAMP falling to the hold | 50 us within 0.2 us |
 | OUT at the end of each line that is read | 0.15 to 0.55 V |
-| current that reached S | within 0.5 % of 2 or 6 nA |
+| current that reached S | within 0.5 % of 2 or 8 nA, and below 10 pA in the dark run |
 
 ## Printed figures
 
@@ -28,10 +29,12 @@ The bench fails when ngspice reports an error or a failed measure, when a figure
 |---|---|
 | trim_code, trim_slope_mv_per_na, trim_expected_mv_per_na | chosen code, slope at code 16, slope expected at the chosen code |
 | trim_low_na, trim_high_na | current that reached S through CAL in the two read lines |
-| tz_mv_per_na | held-output slope at the row's conditions |
+| tz_mv_per_na | held-output slope at the row's conditions, dark run subtracted |
+| out_tz_mv_per_na | the same slope of OUT 200 ns before the hold |
+| dark_slope_mv_per_na | the dark run's held outputs against the measure run's currents |
 | low_na, high_na | current that reached S from the bench source |
-| held_low_v, held_high_v | held outputs, read 2 us after each hold |
-| s_low_mv, s_high_mv | V(S) less VS in the middle of each window |
+| held_low_v, held_high_v, dark_low_v, dark_high_v | held outputs of the measure and dark runs, read 2 us after each hold |
+| s_low_mv, s_high_mv, s_dark_mv | V(S) less VS in the middle of each window, at 2 nA, 8 nA and dark |
 | vgi_v, vgs_v, active_bolometer_mv, blind_bolometer_mv, pair_residual_pa | pins and pair at the end of the measure run's search window |
 
 ## Failures found
