@@ -71,3 +71,12 @@ $(BLOCK_RUNS): all
 .PHONY: crossings
 crossings: all
 	$(PYTHON) tools/crossings.py build/crossings doc/crossings.md --jobs 4
+
+# pictures of the drawn blocks for the README and the datasheet
+PICTURES := $(DRAWN:%=doc/layout_%.png)
+
+.PHONY: pictures
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
