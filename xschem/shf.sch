@@ -105,16 +105,71 @@ N 620 -40 800 -40 {lab=AOUT}
 T {MF 200 / 2, 20 fingers: weak inversion keeps |VGS| under 0.40 V
 at ss_cold, own n-well tied to AOUT} 720 180 0 0 0.2 0.2 {}
 T {current source} 720 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MB l=8u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -160 0 0 {name=MB l=8u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=17.6p ad=15.2p ps=100.4u pd=83.8u}
+as=12.8p ad=10.4p ps=73.6u pd=60.8u}
 N 620 -130 620 -40 {lab=AOUT}
 N 620 -190 620 -210 {lab=VDD}
 C {lab_pin.sym} 620 -210 0 1 {name=l18 sig_type=std_logic lab=VDD}
 N 620 -160 670 -160 {lab=VDD}
 C {lab_pin.sym} 670 -160 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N -760 -420 540 -420 {lab=PB}
-N 540 -420 540 -160 {lab=PB}
-N 540 -160 580 -160 {lab=PB}
-T {MB 80 / 8, 10 fingers: ten copies of the reference's 8 um / 8 um
-PMOS diode at its length, 1.55 uA at tt} 720 -220 0 0 0.2 0.2 {}
+N 540 -420 940 -420 {lab=PB}
+N 940 -420 940 -340 {lab=PB}
+N 940 -340 980 -340 {lab=PB}
+N 580 -160 540 -160 {lab=pbl}
+N 540 -160 540 -110 {lab=pbl}
+N 540 -110 1300 -110 {lab=pbl}
+N 1300 -110 1300 -290 {lab=pbl}
+N 1300 -290 1220 -290 {lab=pbl}
+T {MB 56 / 8, 7 fingers: seven copies of MBD, 1.5 uA at tt,
+as each local mirror runs its copy at a larger drain voltage than
+its diode and gains about 20 % in weak inversion} 720 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -340 0 0 {name=MBU l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+N 1020 -370 1020 -390 {lab=VDD}
+C {lab_pin.sym} 1020 -390 0 1 {name=l30 sig_type=std_logic lab=VDD}
+N 1020 -340 1060 -340 {lab=VDD}
+C {lab_pin.sym} 1060 -340 0 1 {name=l31 sig_type=std_logic lab=VDD}
+N 1020 -310 1020 -270 {lab=nbl}
+N 1020 -270 1020 -230 {lab=nbl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MBN l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+N 980 -200 950 -200 {lab=nbl}
+N 950 -200 950 -270 {lab=nbl}
+N 950 -270 1020 -270 {lab=nbl}
+N 1020 -270 1120 -270 {lab=nbl}
+N 1120 -270 1120 -200 {lab=nbl}
+N 1120 -200 1180 -200 {lab=nbl}
+N 1020 -170 1020 -150 {lab=VSS}
+C {lab_pin.sym} 1020 -150 0 1 {name=l32 sig_type=std_logic lab=VSS}
+N 1020 -200 1060 -200 {lab=VSS}
+C {lab_pin.sym} 1060 -200 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MBM l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+N 1220 -170 1220 -150 {lab=VSS}
+C {lab_pin.sym} 1220 -150 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 1220 -200 1260 -200 {lab=VSS}
+C {lab_pin.sym} 1260 -200 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -340 0 0 {name=MBD l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+N 1220 -370 1220 -390 {lab=VDD}
+C {lab_pin.sym} 1220 -390 0 1 {name=l36 sig_type=std_logic lab=VDD}
+N 1220 -340 1260 -340 {lab=VDD}
+C {lab_pin.sym} 1260 -340 0 1 {name=l37 sig_type=std_logic lab=VDD}
+N 1220 -310 1220 -290 {lab=pbl}
+N 1220 -290 1220 -230 {lab=pbl}
+N 1180 -340 1150 -340 {lab=pbl}
+N 1150 -340 1150 -290 {lab=pbl}
+N 1150 -290 1220 -290 {lab=pbl}
+C {lab_wire.sym} 1080 -270 0 0 {name=l38 sig_type=std_logic lab=nbl}
+C {lab_wire.sym} 900 -110 0 0 {name=l39 sig_type=std_logic lab=pbl}
+T {local bias} 1000 -480 0 0 0.3 0.3 {}
+T {MBU, MBN, MBM, MBD 8 / 8: one reference unit each, so that PB
+carries only MBU's gate and the AOUT steps that MB's gate-drain
+capacitance couples stay on pbl instead of moving the op-amp
+and the injection boosters} 1000 -560 0 0 0.2 0.2 {}

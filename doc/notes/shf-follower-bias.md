@@ -36,8 +36,19 @@ The reference current into the follower has a 0.5 mV share of the offset budget.
 
 ## Open points
 
-The late step does not settle to 0.3 mV 1 us after the hold at any corner. The AOUT step couples through MB's gate-drain capacitance onto PB. In the waveforms of a scratch copy of the bench at ss_cold (not kept), PB rose by 2.2 mV and recovered with a time constant of about 2.2 us through the reference diode's transconductance. A second scratch copy with a 9.6 pF cap_cmim from PB to VDD cut the error at 1 us to -0.27 mV at ss_cold and raised the column step's to -0.17 mV. In the column, PB also carries the op-amp's gates, which lowers the step on PB and slows its recovery.
+The late step did not settle to 0.3 mV 1 us after the hold at any corner (table above). The AOUT step couples through MB's gate-drain capacitance onto PB. In the waveforms of a scratch copy of the bench at ss_cold (not kept), PB rose by 2.2 mV and recovered with a time constant of about 2.2 us through the reference diode's transconductance. A second scratch copy with a 9.6 pF cap_cmim from PB to VDD cut the error at 1 us to -0.27 mV at ss_cold and raised the column step's to -0.17 mV. In the column, PB also carries the op-amp's gates, which lowers the step on PB and slows its recovery.
 
 H is not a stiff node once SH falls. MF's gate sits over a well tied to AOUT, so its gate capacitance couples AOUT back onto H, and in the same scratch waveforms H followed about half of what AOUT still had to move after the late hold. A hold that lands while AOUT is still slewing therefore moves the held value. The sequencer tracks for 5 us, so the follower has settled when SH falls, but a phase change that stepped OUT shortly before the hold would move the held value.
 
 Three things outside this cell follow MB. The offset bench prints the current of its own copy of MB, still drawn at 30 um / 20 um, and the shf cell's design note still describes the old MB. The column's supply current rises by 1.31 uA at tt.
+
+## Local bias
+
+MB's gate-drain capacitance moved PB by about 2 mV at each AOUT step, and PB also sets the injection cell's boosters. In the tz bench at tt, 125 C and 1.08 V, with the waveforms written out, the injection cell's net current at S moved by about 400 pA while the follower tracked the 8 nA line, against the dark run of the same lines. That current reaches Cint and depends on the signal. MB now takes its gate from a local copy of the reference unit: MBU (gate on PB) feeds the diode MBN, MBM mirrors it into the diode MBD, and MB copies MBD. PB carries only MBU's gate. Each copy runs at a larger drain voltage than its diode, which gains about 20 % a mirror in weak inversion, so MB has seven fingers instead of ten.
+
+| figure (shf_track, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cell supply current with the local bias (uA) | 1.85 | 1.17 | 3.68 |
+| column step, settling error 1 us after the hold (mV) | -0.001 | -0.001 | -0.003 |
+| late step, settling error 1 us after the hold (mV) | -0.33 | -0.49 | -0.18 |
+| VDD less AOUT at OUT 0.55 V (V) | 0.368 | 0.161 | 0.604 |
