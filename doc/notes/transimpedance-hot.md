@@ -13,17 +13,21 @@ After the 27 C trim the held-output transimpedance read 37.48 to 37.73 mV/nA at 
 | op-amp gain | S and X move 0.25 mV while OUT ramps 0.29 V in the 8 nA line, which loses 0.2 % on the capacitance at S | tz measure run with V(S), V(X) and V(OUT) written out, tt, 125 C, 1.08 V |
 | off devices on S | MRST 0.6 pA, MRSTD 0.1 pA and MC 0.9 pA through the window, the same in the dark and 8 nA lines | the same run with a 0 V probe in each drain at S |
 
-## Causes
+## Cause
 
-Two effects make up the loss.
+The column's large current sources disturb the shared bias lines, and the injection cell turns a disturbance of PB or NB into a current at S. The booster holds MI's drain where MIB sinks MIP's current, MIP copies PB, and MI's own output resistance (about 2.4 MOhm at 125 C) turns a shift of its drain into a change of the bolometer current that reaches S. About 1 uS of PB or NB at S.
 
-1. The pair heats from line to line. With the pins held after line 1's search the dark output falls by 1.04 mV from line 1 to line 2 at tt, 125 C and 1.08 V, which reads as -0.26 mV/nA between 2 and 6 nA. This is the bench's, not the column's. The bench now subtracts a dark run of the same lines (Transimpedance bench). With 2 and 8 nA and the dark run the same case reads 37.01 mV/nA.
-2. The op-amp disturbs the shared bias lines. The net current of the injection cell at S changes with the signal: 100 pA less in the 8 nA line than in the dark line at the end of the window, growing with a time constant of about 5 us after CLAMP opens. It is 25 MOhm seen from S, where the cell's own output-resistance bench gives 891 MOhm at the same corner (inj_rout, tt, 125 C, 1.08 V, schematic). PB sits 109 uV higher and NB 74 uV lower in the 8 nA line, and MI's drain, which the booster holds at the level where MIB sinks MIP's current, 242 uV lower. With the injection cell's PB and NB fed through a 10 ms bench filter the change fell to 5 pA, and with only the op-amp's PB filtered it fell to 10 pA. Filtering only the follower's PB left it at 100 pA. The op-amp's devices on PB whose drains follow OUT couple the output ramp into PB, and PB's own resistance turns that current into a level.
+In the tz bench at tt, 125 C and 1.08 V, with the waveforms of the measure and dark runs written out and a 0 V probe in each drain at S, the injection cell's net current was 100 pA lower in the 8 nA line than in the dark line at the end of the window, 25 MOhm seen from S where the cell's own output-resistance bench gives 891 MOhm at the same corner (inj_rout, schematic). PB sat 109 uV higher and NB 74 uV lower in the 8 nA line, and MI's drain 242 uV lower. With the injection cell's PB and NB fed through a 10 ms bench filter the change fell to 5 pA, with only the op-amp's PB filtered to 10 pA, and with only the follower's PB filtered it stayed at 100 pA through the window but lost the 400 pA step that followed the follower's track.
+
+Two devices couple their drain swings into PB through their gate-drain capacitance: the op-amp's output current source (Msource, drain on OUT, gate on PB), which moves PB in proportion to the output ramp through the whole window, and the follower's current source (MB, drain on AOUT), which kicks PB at each AOUT step. Both depend on the signal, so the trim at 27 C does not remove them, and they grow as the weak-inversion devices' gains change with temperature.
 
 ## Attempts
 
-| attempt | change | tt, 125 C, 1.08 V | run |
-|---|---|---|---|
-| 1 | bench: dark run subtracted, 2 and 8 nA | 37.01 mV/nA, from 36.78 | tz, schematic |
+| attempt | change | tz at tt, 125 C, 1.08 V | dark slope | run |
+|---|---|---|---|---|
+| 0 | none | 36.78 mV/nA, 2 and 6 nA | not taken | tz, schematic |
+| 1 | bench: dark run of the same lines subtracted, 2 and 8 nA | 37.01 mV/nA | -0.174 mV/nA | tz, schematic |
+| 2 | follower's MB on a local copy of the reference unit (Follower bias, Local bias) | 37.13 mV/nA against 37.56 expected by the trim | -0.012 mV/nA | tz, schematic |
+| 3 | op-amp's Msource and Mfeed on a local PMOS diode fed from NB, Msource at 11 units to keep its current, in a netlist edited outside the repository | 37.39 mV/nA against 37.50 expected | -0.002 mV/nA | tz, schematic |
 
-The fix for the second cause belongs to the op-amp: its output stage must not load PB with a drain that follows OUT.
+Attempt 3 was a trial on the first op-amp, and the same local bias goes into the redrawn op-amp.
