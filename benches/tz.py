@@ -3,8 +3,8 @@ import sys
 
 from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
 from throic import MeasurementError
-from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults, reach_faults,
-                                   window_faults)
+from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults,
+                                   output_resistance_mohm, reach_faults, window_faults)
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
 
 LOW_A = 2e-9
@@ -83,10 +83,11 @@ def search(name, conditions):
     return pins
 
 
-def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines):
+def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines,
+               closing=""):
     """Line 1 at the low current with the search refining the pins, a later line at the high current with them held."""
     control = SEARCH_CONTROL + setup
-    control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines)
+    control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines) + closing
     names = SEARCH_FIGURES + figures_once
     names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
     saves = [*SEARCH_SAVES, "v(aout)", "v(xcol.out)", "v(clamp)", "v(sh)", *saves]
@@ -128,6 +129,34 @@ def bench_sources(current):
     ]
 
 
+# Two more columns held integrating on the same pins, with resistors for the bolometers at the run's temperature
+# and S forced to VS and 10 mV above it. The op-amp closes through 1 MOhm from OUT to X.
+ROUT_SOURCES = [
+    "vrout_low rout_low 0 0",
+    "rrout_low rout_low low 1k",
+    "rrout_high vdd high 1k",
+    *(line for k, step in ((1, 0), (2, 0.01)) for line in (
+        f"xrout{k} vdd 0 vs vref vrst vgi vgs bola_rout{k} bols_rout{k} cal_rout{k} low high low high high"
+        f" trim4 trim3 trim2 trim1 trim0 aout_rout{k} throic_column",
+        f"rrout_active{k} bola_rout{k} 0 r={{100k * exp(-0.02 * (temper - 27))}}",
+        f"rrout_blind{k} vdet bols_rout{k} r={{100k * exp(-0.02 * (temper - 27))}}",
+        f"crout_cal{k} cal_rout{k} 0 2p",
+        f"vrout_s{k} xrout{k}.s rout_s{k} 0",
+        f"vrout_step{k} rout_s{k} vs {step}",
+        f"rrout_x{k} xrout{k}.out xrout{k}.x 1meg",
+    )),
+]
+ROUT_CONTROL = """
+* output resistance at S from the two held columns at the end of line 2's window
+let rout_at = end2 - 1u
+meas tran rout_base find i(vrout_s1) at=$&rout_at
+meas tran rout_step find i(vrout_s2) at=$&rout_at
+print rout_base
+print rout_step
+"""
+ROUT_FIGURES = ["rout_base", "rout_step"]
+
+
 def transimpedance(code):
     """Held-output slope at the row's temperature and supply, bench current at S, at the trimmed code.
 
@@ -135,8 +164,9 @@ def transimpedance(code):
     line. A dark run of the same lines with the source at zero gives each line's reference.
     """
     pins = search("search", ROW_CONDITIONS)
-    found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP), ["i(vbench)", "@cbench[i]"],
-                       BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
+    found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP) + ROUT_SOURCES,
+                       ["i(vbench)", "@cbench[i]", "i(vrout_s1)", "i(vrout_s2)"], BENCH_SETUP,
+                       BENCH_CONTROL, ROUT_FIGURES, BENCH_FIGURES, ROW_LINES, ROUT_CONTROL)
     currents = [found[f"bench{k}"] for k in ROW_LINES]
     check("measure", reach_faults(LOW_A, currents[0], BENCH_TOLERANCE) + reach_faults(HIGH_A, currents[1], BENCH_TOLERANCE))
     dark = read_lines("dark", ROW_CONDITIONS, code, pins, bench_sources(0), ["i(vbench)", "@cbench[i]"],
@@ -156,6 +186,7 @@ def main():
         out = dark_referenced([found[f"out_end{k}"] for k in ROW_LINES], [dark[f"out_end{k}"] for k in ROW_LINES])
         tz = slope_mv_per_na(list(zip(nanoamperes, held)))
         out_tz = slope_mv_per_na(list(zip(nanoamperes, out)))
+        rout_s = output_resistance_mohm(0.01, found["rout_base"], found["rout_step"])
         dark_slope = slope_mv_per_na([(current, dark[f"held{k}"]) for current, k in zip(nanoamperes, ROW_LINES)])
     except TrimRangeError as error:
         sys.exit(f"tz: no trim code fits, {error}")
@@ -179,6 +210,7 @@ def main():
     print(f"s_low_mv = {1000 * found['s_mid1']:.4g}")
     print(f"s_high_mv = {1000 * found['s_mid2']:.4g}")
     print(f"s_dark_mv = {1000 * dark['s_mid2']:.4g}")
+    print(f"rout_s_mohm = {rout_s:.4g}")
     print(f"vgi_v = {found['vgi_pin']:.6g}")
     print(f"vgs_v = {found['vgs_pin']:.6g}")
     print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")

@@ -2,7 +2,7 @@ import pytest
 
 from throic import MeasurementError
 from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, failures, figures, out_faults,
-                                   reach_faults, window_faults)
+                                   output_resistance_mohm, reach_faults, window_faults)
 from throic.trim import slope_mv_per_na
 
 LOG = """
@@ -148,3 +148,14 @@ def test_dark_reference_is_subtracted_not_added():
 def test_dark_run_that_does_not_match_fails(dark):
     with pytest.raises(MeasurementError):
         dark_referenced([0.5, 0.7], dark)
+
+
+def test_output_resistance_from_two_levels():
+    assert output_resistance_mohm(0.01, 1e-12, 21e-12) == pytest.approx(500)
+    assert output_resistance_mohm(0.01, 21e-12, 1e-12) == pytest.approx(500)
+
+
+@pytest.mark.parametrize("step, base, stepped", [(0.0, 1e-12, 2e-12), (0.01, 1e-12, 1e-12), (0.01, "nan", 1e-12)])
+def test_output_resistance_that_cannot_be_read_fails(step, base, stepped):
+    with pytest.raises(MeasurementError):
+        output_resistance_mohm(step, base, stepped)

@@ -84,3 +84,13 @@ def dark_referenced(held, dark):
     held = checked(held, "held outputs")
     dark = checked(dark, "dark outputs", count=len(held))
     return [value - reference for value, reference in zip(held, dark)]
+
+
+def output_resistance_mohm(step, base, stepped):
+    """Resistance at a node from the currents of its forcing source at two levels, step volts apart."""
+    step, base, stepped = checked([step, base, stepped], "output resistance")
+    if step == 0:
+        raise MeasurementError("the two levels are the same")
+    if base == stepped:
+        raise MeasurementError("the current did not change with the level")
+    return 1e-6 * abs(step / (stepped - base))

@@ -35,6 +35,7 @@ The bench fails when ngspice reports an error or a failed measure, when a figure
 | low_na, high_na | current that reached S from the bench source |
 | held_low_v, held_high_v, dark_low_v, dark_high_v | held outputs of the measure and dark runs, read 2 us after each hold |
 | s_low_mv, s_high_mv, s_dark_mv | V(S) less VS in the middle of each window, at 2 nA, 8 nA and dark |
+| rout_s_mohm | DC output resistance at S of two more columns in the measure run, held integrating on the same pins with resistors for the bolometers, S forced to VS and 10 mV above it |
 | vgi_v, vgs_v, active_bolometer_mv, blind_bolometer_mv, pair_residual_pa | pins and pair at the end of the measure run's search window |
 
 ## Failures found
