@@ -71,18 +71,28 @@ def test_drawn_capacitance_includes_the_perimeter():
     assert drawn_capacitance(10, 10) == pytest.approx(151.6e-15)
 
 
-def test_bank_is_read_from_its_netlist():
+def test_bank_sums_the_units_of_each_bit():
     table = bank_from_netlist(CASES / "cbank.spice")
     base = drawn_capacitance(20, 20)
+    unit = drawn_capacitance(2, 2)
     assert table[0] == pytest.approx(base)
-    assert table[16] == pytest.approx(base + drawn_capacitance(4, 8))
-    assert table[31] == pytest.approx(base + sum(drawn_capacitance(w, l) for w, l in
-                                                 [(1, 2), (2, 2), (2, 4), (4, 4), (4, 8)]))
+    assert [table[1 << bit] - base for bit in range(5)] == pytest.approx([unit * 2 ** bit for bit in range(5)])
+    assert table[31] == pytest.approx(base + 31 * unit)
 
 
-def test_bank_missing_a_capacitor_fails():
-    with pytest.raises(MeasurementError):
+def test_bank_missing_a_bit_fails():
+    with pytest.raises(MeasurementError, match="bit 3"):
         bank_from_netlist(CASES / "cbank_missing.spice")
+
+
+def test_bank_with_a_garbled_size_fails():
+    with pytest.raises(MeasurementError, match="2x"):
+        bank_from_netlist(CASES / "cbank_garbled.spice")
+
+
+def test_bank_without_its_netlist_fails():
+    with pytest.raises(MeasurementError):
+        bank_from_netlist(CASES / "no_such_bank.spice")
 
 
 def test_command_reports_an_out_of_range_code(capsys):

@@ -10,7 +10,6 @@ NOMINAL_CODE = 16
 CODES = range(32)
 AREA_F_PER_UM2 = 1.5e-15
 PERIMETER_F_PER_UM = 40e-18
-BANK_CAPACITORS = ["CBASE", "CT0", "CT1", "CT2", "CT3", "CT4"]
 UNIT = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -24,11 +23,15 @@ def drawn_capacitance(width_um, length_um):
     return AREA_F_PER_UM2 * width_um * length_um + PERIMETER_F_PER_UM * 2 * (width_um + length_um)
 
 
-def micrometres(text):
+def quantity(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([munpf]?)", text)
     if not match:
         raise MeasurementError(f"cannot read the size {text!r}")
-    return float(match.group(1)) * UNIT[match.group(2)] / 1e-6
+    return float(match.group(1)) * UNIT[match.group(2)]
+
+
+def micrometres(text):
+    return quantity(text) / 1e-6
 
 
 def bank_from_netlist(path):
@@ -36,19 +39,36 @@ def bank_from_netlist(path):
         text = open(path).read()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    sizes = {}
+    capacitors = []
+    switches = []
     for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 3 or "cap_cmim" not in fields:
+        fields = line.upper().split()
+        if len(fields) < 4 or fields[0][0] != "X":
             continue
-        name = fields[0][1:].upper() if fields[0][0] in "xX" else fields[0].upper()
-        values = dict(field.split("=", 1) for field in fields if "=" in field)
-        if name in BANK_CAPACITORS:
-            sizes[name] = drawn_capacitance(micrometres(values["w"]), micrometres(values["l"]))
-    missing = [name for name in BANK_CAPACITORS if name not in sizes]
-    if missing:
-        raise MeasurementError(f"{path}: no capacitor {', '.join(missing)}")
-    return code_table(sizes["CBASE"], [sizes[f"CT{bit}"] for bit in range(5)])
+        values = dict(field.split("=", 1) for field in line.split() if "=" in field)
+        if fields[3] == "CAP_CMIM":
+            if "w" not in values or "l" not in values:
+                raise MeasurementError(f"{path}: {fields[0]} has no size")
+            copies = quantity(values.get("m", "1"))
+            farads = drawn_capacitance(micrometres(values["w"]), micrometres(values["l"]))
+            capacitors.append((frozenset(fields[1:3]), copies * farads))
+        elif len(fields) > 5 and fields[5].startswith("SG13_LV_"):
+            switches.append((fields[2], {fields[1], fields[3]}))
+    base = sum(farads for nets, farads in capacitors if nets == {"S", "P"})
+    if base <= 0:
+        raise MeasurementError(f"{path}: no capacitor between S and P")
+    bits = []
+    for bit in range(5):
+        plates = {net for gate, channel in switches if gate == f"TRIM{bit}" and "P" in channel
+                  for net in channel - {"P"}}
+        if len(plates) != 1:
+            raise MeasurementError(f"{path}: TRIM{bit} switches {len(plates)} plates onto P, not one")
+        plate = plates.pop()
+        total = sum(farads for nets, farads in capacitors if nets == {"S", plate})
+        if total <= 0:
+            raise MeasurementError(f"{path}: no capacitor on bit {bit} (plate {plate.lower()})")
+        bits.append(total)
+    return code_table(base, bits)
 
 
 def code_table(base, bits):

@@ -1,0 +1,49 @@
+.subckt cbank S P VRST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+XCBASE S P cap_cmim w=20u l=20u m=1
+XCT0_0 S plate0 cap_cmim w=2u l=2u m=1
+XMNP0 plate0 TRIM0 P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPP0 P trim0_n plate0 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMNR0 plate0 trim0_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XCT1_0 S plate1 cap_cmim w=2u l=2u m=1
+XCT1_1 S plate1 cap_cmim w=2u l=2u m=1
+XMNP1 plate1 TRIM1 P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPP1 P trim1_n plate1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMNR1 plate1 trim1_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XCT2_0 S plate2 cap_cmim w=2u l=2u m=1
+XCT2_1 S plate2 cap_cmim w=2x l=2u m=1
+XCT2_2 S plate2 cap_cmim w=2u l=2u m=1
+XCT2_3 S plate2 cap_cmim w=2u l=2u m=1
+XMNP2 plate2 TRIM2 P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPP2 P trim2_n plate2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMNR2 plate2 trim2_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XCT3_0 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_1 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_2 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_3 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_4 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_5 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_6 S plate3 cap_cmim w=2u l=2u m=1
+XCT3_7 S plate3 cap_cmim w=2u l=2u m=1
+XMNP3 plate3 TRIM3 P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPP3 P trim3_n plate3 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMNR3 plate3 trim3_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XCT4_0 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_1 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_2 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_3 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_4 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_5 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_6 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_7 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_8 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_9 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_10 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_11 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_12 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_13 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_14 S plate4 cap_cmim w=2u l=2u m=1
+XCT4_15 S plate4 cap_cmim w=2u l=2u m=1
+XMNP4 plate4 TRIM4 P VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMPP4 P trim4_n plate4 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XMNR4 plate4 trim4_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+.ends
