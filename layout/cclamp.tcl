@@ -1,3 +1,5 @@
+# an earlier run's cclamp.mag in this folder would be loaded and drawn over
+file delete -force cclamp.mag
 load cclamp -silent
 
 # one square plate, for the least perimeter on S and X
@@ -17,6 +19,5 @@ port_on X metal6 14 14 16.5 16.5 1
 port_on S metal5 0 0 0.6 30.59 2
 
 select clear
-save cclamp
 gds write cclamp.gds
 quit -noprompt
