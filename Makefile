@@ -29,7 +29,7 @@ clean:
 # drawn core, one Magic script a block, each writing its GDS into build/layout
 DRAWN := opamp cbank cclamp switches
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).tcl),build/layout/$(cell).gds))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout
 layout: $(LAYOUTS)

@@ -4,192 +4,295 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=INP}
-N -400 -400 -360 -400 {lab=INP}
-C {devices/ipin.sym} -400 -360 0 0 {name=p8 lab=INN}
-N -400 -360 -360 -360 {lab=INN}
-C {devices/opin.sym} -400 -320 0 0 {name=p10 lab=OUT}
-N -400 -320 -360 -320 {lab=OUT}
-C {devices/ipin.sym} -400 -280 0 0 {name=p12 lab=PB}
-N -400 -280 -360 -280 {lab=PB}
-C {devices/ipin.sym} -400 -240 0 0 {name=p14 lab=NB}
-N -400 -240 -360 -240 {lab=NB}
-C {devices/iopin.sym} -400 -200 0 0 {name=p16 lab=VDD}
-N -400 -200 -360 -200 {lab=VDD}
-C {devices/iopin.sym} -400 -160 0 0 {name=p18 lab=VSS}
-N -400 -160 -360 -160 {lab=VSS}
-T {NB is a spare bias input, unused in this cut} -400 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Minput_a1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {ipin.sym} -360 -440 0 0 {name=p1 lab=INP}
+C {ipin.sym} -360 -460 0 0 {name=p2 lab=INN}
+C {opin.sym} 1900 -140 0 0 {name=p3 lab=OUT}
+C {ipin.sym} -360 -760 0 0 {name=p4 lab=PB}
+C {ipin.sym} -360 340 0 0 {name=p5 lab=NB}
+C {iopin.sym} -360 -800 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -360 400 0 1 {name=p7 lab=VSS}
+N -360 -800 -180 -800 {}
+N -180 -800 220 -800 {}
+N 220 -800 600 -800 {}
+N 600 -800 1020 -800 {}
+N 1020 -800 1420 -800 {}
+N 1420 -800 1620 -800 {}
+N 1620 -800 1900 -800 {}
+N -360 400 -180 400 {}
+N -180 400 220 400 {}
+N 220 400 1020 400 {}
+N 1020 400 1420 400 {}
+N 1420 400 1620 400 {}
+N 1620 400 1900 400 {}
+N -180 -730 -180 -800 {}
+N -180 -700 -160 -700 {}
+N -180 290 -180 400 {}
+N -180 260 -160 260 {}
+N -220 -700 -240 -700 {}
+N -240 -700 -240 -760 {}
+N -180 -670 -180 -400 {}
+N -180 -400 -180 -160 {}
+N -180 -160 -180 -100 {}
+N -180 -100 -180 200 {}
+N -180 200 -180 230 {}
+N -220 260 -240 260 {}
+N -240 260 -240 200 {}
+N -240 200 -180 200 {}
+N 600 -730 600 -800 {}
+N 600 -700 620 -700 {}
+N -360 -760 -240 -760 {}
+N -240 -760 540 -760 {}
+N 540 -760 540 -700 {}
+N 540 -700 560 -700 {}
+N 600 -670 600 -630 {}
+N 600 -630 600 -620 {}
+N 420 -570 420 -620 {}
+N 420 -540 440 -540 {}
+N 440 -540 440 -620 {}
+N 540 -570 540 -620 {}
+N 540 -540 560 -540 {}
+N 560 -540 560 -620 {}
+N 700 -570 700 -620 {}
+N 700 -540 720 -540 {}
+N 720 -540 720 -620 {}
+N 820 -570 820 -620 {}
+N 820 -540 840 -540 {}
+N 840 -540 840 -620 {}
+N 280 -620 320 -620 {}
+N 320 -620 340 -620 {}
+N 340 -620 420 -620 {}
+N 420 -620 440 -620 {}
+N 440 -620 540 -620 {}
+N 540 -620 560 -620 {}
+N 560 -620 600 -620 {}
+N 600 -620 700 -620 {}
+N 700 -620 720 -620 {}
+N 720 -620 820 -620 {}
+N 820 -620 840 -620 {}
+N 840 -620 900 -620 {}
+N 900 -620 940 -620 {}
+N 940 -620 960 -620 {}
+N 320 -570 320 -620 {}
+N 320 -540 340 -540 {}
+N 340 -540 340 -620 {}
+N 320 -510 340 -510 {}
+N 340 -510 340 -540 {}
+N 280 -540 280 -620 {}
+N 940 -570 940 -620 {}
+N 940 -540 960 -540 {}
+N 960 -540 960 -620 {}
+N 940 -510 960 -510 {}
+N 960 -510 960 -540 {}
+N 900 -540 900 -620 {}
+N 380 -540 380 -460 {}
+N 500 -540 500 -460 {}
+N 660 -540 660 -440 {}
+N 780 -540 780 -440 {}
+N -360 -460 380 -460 {}
+N 380 -460 500 -460 {}
+N -360 -440 660 -440 {}
+N 660 -440 780 -440 {}
+N 420 -510 420 -20 {}
+N 540 -510 540 -20 {}
+N 700 -510 700 -20 {}
+N 820 -510 820 -20 {}
+N 220 -20 360 -20 {}
+N 360 -20 420 -20 {}
+N 420 -20 540 -20 {}
+N 700 -20 820 -20 {}
+N 820 -20 860 -20 {}
+N 860 -20 1020 -20 {}
+N 220 -730 220 -800 {}
+N 220 -700 240 -700 {}
+N 1020 -730 1020 -800 {}
+N 1020 -700 1040 -700 {}
+N 220 -100 240 -100 {}
+N 1020 -100 1040 -100 {}
+N 220 290 220 400 {}
+N 220 260 240 260 {}
+N 1020 290 1020 400 {}
+N 1020 260 1040 260 {}
+N 220 -670 220 -640 {}
+N 220 -640 220 -400 {}
+N 220 -400 220 -130 {}
+N 180 -700 160 -700 {}
+N 160 -700 160 -640 {}
+N 160 -640 220 -640 {}
+N 220 -640 960 -640 {}
+N 960 -640 960 -700 {}
+N 960 -700 980 -700 {}
+N 1020 -670 1020 -400 {}
+N 1020 -400 1020 -130 {}
+N 220 -70 220 -20 {}
+N 220 -20 220 230 {}
+N 1020 -70 1020 -20 {}
+N 1020 -20 1020 230 {}
+N -180 -160 160 -160 {}
+N 160 -160 960 -160 {}
+N 180 -100 160 -100 {}
+N 160 -100 160 -160 {}
+N 980 -100 960 -100 {}
+N 960 -100 960 -160 {}
+N 180 260 180 340 {}
+N 980 260 980 340 {}
+N 1420 -730 1420 -800 {}
+N 1420 -700 1440 -700 {}
+N 1420 290 1420 400 {}
+N 1420 260 1440 260 {}
+N 1020 -400 1180 -400 {}
+N 1180 -400 1200 -400 {}
+N 1200 -400 1360 -400 {}
+N 1360 -400 1360 -700 {}
+N 1360 -700 1380 -700 {}
+N 1420 -670 1420 -140 {}
+N 1420 -140 1420 230 {}
+N 1380 260 1380 340 {}
+N 1180 -300 1160 -300 {}
+N 1180 -400 1180 -330 {}
+N 1180 -270 1180 -250 {}
+N 1180 -250 1180 -230 {}
+N 1180 -170 1180 -140 {}
+N 1180 -140 1420 -140 {}
+N 1420 -140 1900 -140 {}
+N 1620 -730 1620 -800 {}
+N 1620 -700 1640 -700 {}
+N 1620 -520 1640 -520 {}
+N 1620 290 1620 400 {}
+N 1620 260 1640 260 {}
+N 1580 -700 1560 -700 {}
+N 1560 -700 1560 -640 {}
+N 1560 -640 1620 -640 {}
+N 1620 -670 1620 -640 {}
+N 1620 -640 1620 -600 {}
+N 1620 -600 1620 -550 {}
+N 1580 -520 1560 -520 {}
+N 1560 -520 1560 -460 {}
+N 1560 -460 1620 -460 {}
+N 1620 -490 1620 -460 {}
+N 1620 -460 1620 -300 {}
+N 1620 -300 1620 -100 {}
+N 1620 -100 1620 230 {}
+N 1620 -300 1220 -300 {}
+N 1580 260 1580 340 {}
+N -360 340 180 340 {}
+N 180 340 980 340 {}
+N 980 340 1380 340 {}
+N 1380 340 1580 340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -700 0 0 {name=Mbias_feed l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-N 20 -370 20 -350 {lab=n1}
-C {devices/lab_pin.sym} 20 -350 1 0 {name=l23 sig_type=std_logic lab=n1}
-N 20 -430 20 -450 {lab=tail}
-C {devices/lab_pin.sym} 20 -450 3 0 {name=l25 sig_type=std_logic lab=tail}
-N -20 -400 -40 -400 {lab=INP}
-C {devices/lab_pin.sym} -40 -400 2 0 {name=l27 sig_type=std_logic lab=INP}
-N 20 -400 50 -400 {lab=tail}
-C {devices/lab_pin.sym} 50 -400 0 0 {name=l29 sig_type=std_logic lab=tail}
-T {half of a side, ABBA order A1 B1 B2 A2\n30 um2 each for 1/f noise and offset} 60 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=Minput_b1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=Mbias l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-N 420 -370 420 -350 {lab=first}
-C {devices/lab_pin.sym} 420 -350 1 0 {name=l33 sig_type=std_logic lab=first}
-N 420 -430 420 -450 {lab=tail}
-C {devices/lab_pin.sym} 420 -450 3 0 {name=l35 sig_type=std_logic lab=tail}
-N 380 -400 360 -400 {lab=INN}
-C {devices/lab_pin.sym} 360 -400 2 0 {name=l37 sig_type=std_logic lab=INN}
-N 420 -400 450 -400 {lab=tail}
-C {devices/lab_pin.sym} 450 -400 0 0 {name=l39 sig_type=std_logic lab=tail}
-T {half of a side, ABBA order A1 B1 B2 A2\n30 um2 each for 1/f noise and offset} 460 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=Minput_b2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-N 820 -370 820 -350 {lab=first}
-C {devices/lab_pin.sym} 820 -350 1 0 {name=l43 sig_type=std_logic lab=first}
-N 820 -430 820 -450 {lab=tail}
-C {devices/lab_pin.sym} 820 -450 3 0 {name=l45 sig_type=std_logic lab=tail}
-N 780 -400 760 -400 {lab=INN}
-C {devices/lab_pin.sym} 760 -400 2 0 {name=l47 sig_type=std_logic lab=INN}
-N 820 -400 850 -400 {lab=tail}
-C {devices/lab_pin.sym} 850 -400 0 0 {name=l49 sig_type=std_logic lab=tail}
-T {half of a side, ABBA order A1 B1 B2 A2\n30 um2 each for 1/f noise and offset} 860 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Minput_a2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-N 1220 -370 1220 -350 {lab=n1}
-C {devices/lab_pin.sym} 1220 -350 1 0 {name=l53 sig_type=std_logic lab=n1}
-N 1220 -430 1220 -450 {lab=tail}
-C {devices/lab_pin.sym} 1220 -450 3 0 {name=l55 sig_type=std_logic lab=tail}
-N 1180 -400 1160 -400 {lab=INP}
-C {devices/lab_pin.sym} 1160 -400 2 0 {name=l57 sig_type=std_logic lab=INP}
-N 1220 -400 1250 -400 {lab=tail}
-C {devices/lab_pin.sym} 1250 -400 0 0 {name=l59 sig_type=std_logic lab=tail}
-T {half of a side, ABBA order A1 B1 B2 A2\n30 um2 each for 1/f noise and offset} 1260 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=Mtail l=8u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -700 0 0 {name=Mtail l=8u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
-N 20 -670 20 -650 {lab=tail}
-C {devices/lab_pin.sym} 20 -650 1 0 {name=l63 sig_type=std_logic lab=tail}
-N 20 -730 20 -750 {lab=VDD}
-C {devices/lab_pin.sym} 20 -750 3 0 {name=l65 sig_type=std_logic lab=VDD}
-N -20 -700 -40 -700 {lab=PB}
-C {devices/lab_pin.sym} -40 -700 2 0 {name=l67 sig_type=std_logic lab=PB}
-N 20 -700 50 -700 {lab=VDD}
-C {devices/lab_pin.sym} 50 -700 0 0 {name=l69 sig_type=std_logic lab=VDD}
-T {four reference units, 600 nA at tt\n8 um fingers as the reference diode} 60 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=Mmirror l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -540 0 0 {name=Minput_b1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -540 0 0 {name=Minput_b2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -540 0 0 {name=Minput_a1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=Minput_a2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=Mdummy_left l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -540 0 0 {name=Mdummy_right l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -700 0 0 {name=Mmirror l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=Mload l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=Mcascode_b l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-N 20 -130 20 -150 {lab=first}
-C {devices/lab_pin.sym} 20 -150 3 0 {name=l73 sig_type=std_logic lab=first}
-N 20 -70 20 -50 {lab=VSS}
-C {devices/lab_pin.sym} 20 -50 1 0 {name=l75 sig_type=std_logic lab=VSS}
-N -20 -100 -40 -100 {lab=first}
-C {devices/lab_pin.sym} -40 -100 2 0 {name=l77 sig_type=std_logic lab=first}
-N 20 -100 50 -100 {lab=VSS}
-C {devices/lab_pin.sym} 50 -100 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {long load for gain and 1/f noise} 60 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=Mload l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=Mcascode_a l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-N 420 -130 420 -150 {lab=n1}
-C {devices/lab_pin.sym} 420 -150 3 0 {name=l83 sig_type=std_logic lab=n1}
-N 420 -70 420 -50 {lab=VSS}
-C {devices/lab_pin.sym} 420 -50 1 0 {name=l85 sig_type=std_logic lab=VSS}
-N 380 -100 360 -100 {lab=first}
-C {devices/lab_pin.sym} 360 -100 2 0 {name=l87 sig_type=std_logic lab=first}
-N 420 -100 450 -100 {lab=VSS}
-C {devices/lab_pin.sym} 450 -100 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {matches Mmirror} 460 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=Mdriver l=2u w=8.4u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mfold_b l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.776p ad=1.596p ps=15.52u pd=13.72u}
-N 820 -130 820 -150 {lab=OUT}
-C {devices/lab_pin.sym} 820 -150 3 0 {name=l93 sig_type=std_logic lab=OUT}
-N 820 -70 820 -50 {lab=VSS}
-C {devices/lab_pin.sym} 820 -50 1 0 {name=l95 sig_type=std_logic lab=VSS}
-N 780 -100 760 -100 {lab=n1}
-C {devices/lab_pin.sym} 760 -100 2 0 {name=l97 sig_type=std_logic lab=n1}
-N 820 -100 850 -100 {lab=VSS}
-C {devices/lab_pin.sym} 850 -100 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {14 fingers of the replica finger\nW/L 4.2 puts n1 near 0.25 V at tt} 860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=Msource l=8u w=112u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.76p ad=5.76p ps=33.44u pd=33.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 0 {name=Mfold_a l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=23.68p ad=21.28p ps=133.9u pd=117.3u}
-N 420 -670 420 -650 {lab=OUT}
-C {devices/lab_pin.sym} 420 -650 1 0 {name=l103 sig_type=std_logic lab=OUT}
-N 420 -730 420 -750 {lab=VDD}
-C {devices/lab_pin.sym} 420 -750 3 0 {name=l105 sig_type=std_logic lab=VDD}
-N 380 -700 360 -700 {lab=PB}
-C {devices/lab_pin.sym} 360 -700 2 0 {name=l107 sig_type=std_logic lab=PB}
-N 420 -700 450 -700 {lab=VDD}
-C {devices/lab_pin.sym} 450 -700 0 0 {name=l109 sig_type=std_logic lab=VDD}
-T {14 reference units, 2.1 uA at tt} 460 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=Mfeed l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.76p ad=5.76p ps=33.44u pd=33.44u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=Mdriver l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-N 820 -670 820 -650 {lab=zgate}
-C {devices/lab_pin.sym} 820 -650 1 0 {name=l113 sig_type=std_logic lab=zgate}
-N 820 -730 820 -750 {lab=VDD}
-C {devices/lab_pin.sym} 820 -750 3 0 {name=l115 sig_type=std_logic lab=VDD}
-N 780 -700 760 -700 {lab=PB}
-C {devices/lab_pin.sym} 760 -700 2 0 {name=l117 sig_type=std_logic lab=PB}
-N 820 -700 850 -700 {lab=VDD}
-C {devices/lab_pin.sym} 850 -700 0 0 {name=l119 sig_type=std_logic lab=VDD}
-T {one reference unit into the replica stack} 860 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=Mreplica_z l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.2p ad=2.2p ps=14.2u pd=14.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=Msink l=8u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-N 1220 -130 1220 -150 {lab=zgate}
-C {devices/lab_pin.sym} 1220 -150 3 0 {name=l123 sig_type=std_logic lab=zgate}
-N 1220 -70 1220 -50 {lab=rep}
-C {devices/lab_pin.sym} 1220 -50 1 0 {name=l125 sig_type=std_logic lab=rep}
-N 1180 -100 1160 -100 {lab=zgate}
-C {devices/lab_pin.sym} 1160 -100 2 0 {name=l127 sig_type=std_logic lab=zgate}
-N 1220 -100 1250 -100 {lab=VSS}
-C {devices/lab_pin.sym} 1250 -100 0 0 {name=l129 sig_type=std_logic lab=VSS}
-T {replica of Mnull at half its width} 1260 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mreplica_d l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-N 1220 170 1220 150 {lab=rep}
-C {devices/lab_pin.sym} 1220 150 3 0 {name=l133 sig_type=std_logic lab=rep}
-N 1220 230 1220 250 {lab=VSS}
-C {devices/lab_pin.sym} 1220 250 1 0 {name=l135 sig_type=std_logic lab=VSS}
-N 1180 200 1160 200 {lab=rep}
-C {devices/lab_pin.sym} 1160 200 2 0 {name=l137 sig_type=std_logic lab=rep}
-N 1220 200 1250 200 {lab=VSS}
-C {devices/lab_pin.sym} 1250 200 0 0 {name=l139 sig_type=std_logic lab=VSS}
-T {one finger of Mdriver at 1/14 of its current} 1260 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=Mnull l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=17.6p ad=15.2p ps=100.4u pd=83.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 1 {name=Mnull l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-N 1620 -130 1620 -150 {lab=n1}
-C {devices/lab_pin.sym} 1620 -150 3 0 {name=l143 sig_type=std_logic lab=n1}
-N 1620 -70 1620 -50 {lab=comp}
-C {devices/lab_pin.sym} 1620 -50 1 0 {name=l145 sig_type=std_logic lab=comp}
-N 1580 -100 1560 -100 {lab=zgate}
-C {devices/lab_pin.sym} 1560 -100 2 0 {name=l147 sig_type=std_logic lab=zgate}
-N 1620 -100 1650 -100 {lab=VSS}
-C {devices/lab_pin.sym} 1650 -100 0 0 {name=l149 sig_type=std_logic lab=VSS}
-T {triode nulling resistor, about 130 kOhm or 6/gm of Mdriver at tt\nits gate tracks Mdriver through the replica stack} 1660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -700 0 0 {name=Ccomp model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-N 1600 -730 1600 -750 {lab=comp}
-C {devices/lab_pin.sym} 1600 -750 3 0 {name=l153 sig_type=std_logic lab=comp}
-N 1600 -670 1600 -650 {lab=OUT}
-C {devices/lab_pin.sym} 1600 -650 1 0 {name=l155 sig_type=std_logic lab=OUT}
-T {Miller capacitor, 0.94 pF\nsets the unity-gain frequency near 1.5 MHz} 1640 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 -700 0 0 {name=Cwire_out model=cparasitic C=20f spiceprefix=X}
-N 1900 -730 1900 -750 {lab=OUT}
-C {devices/lab_pin.sym} 1900 -750 3 0 {name=l159 sig_type=std_logic lab=OUT}
-N 1900 -670 1900 -650 {lab=VSS}
-C {devices/lab_pin.sym} 1900 -650 1 0 {name=l161 sig_type=std_logic lab=VSS}
-T {wire estimate} 1940 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 -700 0 0 {name=Cwire_inn model=cparasitic C=10f spiceprefix=X}
-N 2100 -730 2100 -750 {lab=INN}
-C {devices/lab_pin.sym} 2100 -750 3 0 {name=l165 sig_type=std_logic lab=INN}
-N 2100 -670 2100 -650 {lab=VSS}
-C {devices/lab_pin.sym} 2100 -650 1 0 {name=l167 sig_type=std_logic lab=VSS}
-T {wire estimate} 2140 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=Ccomp model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=Mreplica_d l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -520 0 0 {name=Mreplica_z l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=Mfeed l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} -160 -700 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -160 260 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -700 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 -700 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 -700 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 -100 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 -100 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 260 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 260 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 -700 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 260 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 -300 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 -700 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 -520 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1640 260 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -180 -400 0 0 {name=l16 sig_type=std_logic lab=cascode}
+C {lab_wire.sym} 600 -630 0 0 {name=l17 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 360 -20 0 0 {name=l18 sig_type=std_logic lab=fold_b}
+C {lab_wire.sym} 860 -20 0 0 {name=l19 sig_type=std_logic lab=fold_a}
+C {lab_wire.sym} 220 -400 0 0 {name=l20 sig_type=std_logic lab=mirror}
+C {lab_wire.sym} 1200 -400 0 0 {name=l21 sig_type=std_logic lab=first}
+C {lab_wire.sym} 1180 -250 0 0 {name=l22 sig_type=std_logic lab=comp}
+C {lab_wire.sym} 1620 -600 0 0 {name=l23 sig_type=std_logic lab=rep}
+C {lab_wire.sym} 1620 -100 0 0 {name=l24 sig_type=std_logic lab=zgate}
+T {cascode bias} -340 -930 0 0 0.3 0.3 {}
+T {Mbias_feed 8 / 8: one PB unit
+Mbias 0.5 / 8: narrow diode, holds the
+fold nodes at 0.12 to 0.22 V over the corners} -340 -900 0 0 0.2 0.2 {}
+T {tail} 560 -930 0 0 0.3 0.3 {}
+T {Mtail 32 / 8, 4 fingers: four PB units, 0.62 uA at tt} 560 -900 0 0 0.2 0.2 {}
+T {input pair} 380 -420 0 0 0.3 0.3 {}
+T {10 / 3 each: 30 um2 a half for 1/f noise and offset
+drawn in one row as dummy A1 B1 B2 A2 dummy
+in one n-well at the tail, dummies shorted to it} 380 -390 0 0 0.2 0.2 {}
+T {PMOS mirror} 160 -930 0 0 0.3 0.3 {}
+T {Mmirror, Mload 32 / 4, 4 fingers: one unit each,
+wide and long for gain at |VDS| 0.29 V (ff_hot)} 160 -900 0 0 0.2 0.2 {}
+T {folded cascode} 240 -250 0 0 0.3 0.3 {}
+T {Mcascode 8 / 2: one unit, weak inversion} 240 -220 0 0 0.2 0.2 {}
+T {Mfold 24 / 8, 3 fingers: three NB units,
+half the tail plus the cascode current} 240 150 0 0 0.2 0.2 {}
+T {output stage} 1300 -930 0 0 0.3 0.3 {}
+T {Mdriver 10 / 1, 5 fingers: ten units at the
+mirror's |VGS|, short for little capacitance on first} 1300 -900 0 0 0.2 0.2 {}
+T {Msink 80 / 8, 10 fingers:
+ten NB units, 1.56 uA at tt} 1440 150 0 0 0.2 0.2 {}
+T {Miller capacitor} 1220 -250 0 0 0.3 0.3 {}
+T {Ccomp 22 x 22 um, 0.73 pF:
+integrating loop 1.1 to 1.3 MHz at code 0} 1220 -220 0 0 0.2 0.2 {}
+T {nulling resistor and its replica} 1660 -930 0 0 0.3 0.3 {}
+T {Mreplica_d 1 / 1: Mdriver's density at one unit
+Mreplica_z, Mnull 2 / 2: Mnull in triode at the
+|VGS| of Mreplica_z, about 8 / gm of Mdriver} 1660 -440 0 0 0.2 0.2 {}
+T {Mfeed 8 / 8: one NB unit} 1660 150 0 0 0.2 0.2 {}

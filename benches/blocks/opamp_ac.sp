@@ -97,6 +97,24 @@ save v(out1) v(out2) v(out3) v(inn1) v(inn2) v(inn3) v(x_low) v(x_high) v(x_c10)
 op
 let out_low_v = v(out1)
 let out_high_v = v(out3)
+* transconductance and output conductance of every device at OUT 0.15 V and 0.55 V
+foreach level 1 3
+  foreach device xmtail xminput_a1 xminput_b1 xmmirror xmload xmdriver xmbias_feed xmreplica_d xmreplica_z xmnull
+    let gm_value = @n.xol{$level}.{$device}.nsg13_lv_pmos[gm]
+    let gds_value = @n.xol{$level}.{$device}.nsg13_lv_pmos[gds]
+    echo "gm_{$device}_out{$level}_s = $&gm_value"
+    echo "gds_{$device}_out{$level}_s = $&gds_value"
+  end
+  foreach device xmfold_a xmfold_b xmcascode_a xmcascode_b xmsink xmbias xmfeed
+    let gm_value = @n.xol{$level}.{$device}.nsg13_lv_nmos[gm]
+    let gds_value = @n.xol{$level}.{$device}.nsg13_lv_nmos[gds]
+    echo "gm_{$device}_out{$level}_s = $&gm_value"
+    echo "gds_{$device}_out{$level}_s = $&gds_value"
+  end
+end
+* margin of the output sink over its saturation voltage at OUT 0.15 V
+let sink_margin = (@n.xol1.xmsink.nsg13_lv_nmos[vds] - @n.xol1.xmsink.nsg13_lv_nmos[vdss]) * 1e3
+echo "sink_margin_out1_mv = $&sink_margin"
 ac dec 40 1 100meg
 let g1 = db(v(out1)/v(inn1))
 let g2 = db(v(out2)/v(inn2))

@@ -9,10 +9,14 @@ Xref vbias 0 pb nb ref
 Vref ref 0 {vref}
 Vrst vrst 0 {vrst}
 
-* follower step from 0.2 V to 0.5 V and back, 1 pF load
+* follower step from 0.2 V to 0.5 V and back, 1 pF load, with its own reference as in a column,
+* so that the integrator's steps do not reach it through NB
 Vfollow vfollow 0 {vdd}
+Vfollow_ref vfollow_ref 0 {vdd}
+Xref_follow vfollow_ref 0 pb_f nb_f ref
+.nodeset v(pb_f)={vdd-0.37} v(nb_f)=0.15
 Vstep step 0 pwl(0 0.2 5u 0.2 5.01u 0.5 15u 0.5 15.01u 0.2)
-Xfollow step inn_f out_f pb nb vfollow 0 opamp
+Xfollow step inn_f out_f pb_f nb_f vfollow 0 opamp
 Rfollow out_f inn_f 20k
 Cfollow out_f 0 1p
 

@@ -2,7 +2,13 @@
 
 ## Design
 
-The op-amp is a two-stage Miller amplifier. A PMOS pair in four halves (A1 B1 B2 A2 for a later common-centroid layout) drives an NMOS mirror. An NMOS common-source stage with a PMOS current source follows. The Miller capacitor Ccomp sits in series with Mnull, an NMOS in triode whose gate is set by a replica stack (Mfeed into Mreplica_z over Mreplica_d). Mreplica_d is one finger of Mdriver at 1/14 of its current, so the gate of Mnull tracks the gate-source voltage of Mdriver and the nulling resistance tracks 1/gm of Mdriver. All currents are copies of the reference unit (one PMOS of W 8 um, L 8 um at PB). NB is a spare input and is not used in this cut.
+The op-amp is a two-stage Miller amplifier with a folded-cascode first stage. A PMOS pair in four halves (Minput_a1, a2 on INP, Minput_b1, b2 on INN) folds into two NMOS sinks (Mfold_a, Mfold_b). NMOS cascodes (Mcascode_a, Mcascode_b) carry the signal current up to a PMOS mirror (Mmirror, Mload), whose output node, first, sits one PMOS gate-source voltage below VDD. A PMOS common-source stage (Mdriver) with an NMOS sink (Msink) drives OUT. The Miller capacitor Ccomp is in series with Mnull, a PMOS in triode whose gate comes from a replica stack (Mreplica_d at the driver's current density over Mreplica_z, fed by Mfeed), so that its resistance follows 1/gm of Mdriver. Mbias_feed and the narrow diode Mbias set the cascode gates.
+
+The kit's NMOS devices have an intrinsic gain of only 20 to 90 in weak inversion, against 300 to 1,500 for PMOS devices of the same size (device decks at 0.3 uA, drain voltages 0.15 to 0.55 V, tt and ff_hot). In the first cut the NMOS mirror load and the NMOS driver each held more than 95 % of the conductance at their node, and the first-stage output sat at the driver's gate voltage (0.10 V at ff_hot), which leaves no room for an NMOS cascode. The folded cascode moves the first-stage output near VDD, where the PMOS mirror has 0.29 to 0.44 V across it, and cascodes the NMOS sinks. At OUT 0.15 V the output NMOS is at its saturation voltage at 125 C, so the margin for R-10 is carried by the first stage (see Results).
+
+NB biases the two folded-cascode sinks, the output sink and the replica feed, each a copy of the reference's NMOS unit (W 8 um, L 8 um). PB biases the tail and the cascode bias feed.
+
+This departs from the plan's block table (Architecture, Blocks), which names an NMOS mirror and an NMOS second stage. The PMOS input pair, the two-stage Miller form and the triode-MOS nulling resistor that tracks 1/gm of the second stage are kept.
 
 ## Ports
 
@@ -11,51 +17,67 @@ The op-amp is a two-stage Miller amplifier. A PMOS pair in four halves (A1 B1 B2
 | INP | in | non-inverting input, VREF |
 | INN | in | inverting input, node X |
 | OUT | out | output |
-| PB | in | PMOS bias from the reference |
-| NB | in | NMOS bias from the reference, unused |
+| PB | in | PMOS bias from the reference, tail and cascode bias feed |
+| NB | in | NMOS bias from the reference, folded-cascode sinks, output sink and replica feed |
 | VDD | inout | supply |
 | VSS | inout | ground |
 
 ## Devices
 
+Currents are in reference units (156 nA at tt).
+
 | Device | Type | W / L (um) | Fingers | Reason |
 | --- | --- | --- | --- | --- |
-| Minput_a1, a2, b1, b2 | lv PMOS | 10 / 3 | 1 | 30 um2 per half for 1/f noise and offset, bulk to the common source |
-| Mtail | lv PMOS | 32 / 8 | 4 | four units, 620 nA at tt |
-| Mmirror, Mload | lv NMOS | 8 / 8 | 1 | long load for gain and 1/f noise |
-| Mdriver | lv NMOS | 8.4 / 2 | 14 | puts the first-stage output near 0.25 V at tt |
-| Msource | lv PMOS | 112 / 8 | 14 | 14 units, 2.2 uA at tt |
-| Mfeed | lv PMOS | 8 / 8 | 1 | one unit into the replica stack |
-| Mreplica_z | lv NMOS | 1 / 2 | 1 | replica of Mnull at half its width |
-| Mreplica_d | lv NMOS | 0.6 / 2 | 1 | one finger of Mdriver |
-| Mnull | lv NMOS | 2 / 2 | 1 | about 130 kOhm at tt, chosen by a phase-margin sweep |
-| Ccomp | cap_cmim | 25 / 25 | | 0.94 pF, unity-gain frequency near 1.5 MHz |
-| Cwire_out | cparasitic | 20 fF | | wire estimate on OUT |
-| Cwire_inn | cparasitic | 10 fF | | wire estimate on INN |
+| Mtail | lv PMOS | 32 / 8 | 4 | four PB units, 0.62 uA at tt |
+| Minput_a1, a2, b1, b2 | lv PMOS | 10 / 3 | 1 | 30 um2 a half for 1/f noise and offset, bulk on the tail |
+| Mdummy_left, right | lv PMOS | 10 / 3 | 1 | row ends of the pair, every terminal on the tail |
+| Mfold_a, Mfold_b | lv NMOS | 24 / 8 | 3 | three NB units, half the tail plus the cascode current |
+| Mcascode_a, b | lv NMOS | 8 / 2 | 1 | one unit in weak inversion |
+| Mbias_feed | lv PMOS | 8 / 8 | 1 | one PB unit |
+| Mbias | lv NMOS | 0.5 / 8 | 1 | narrow diode, holds the fold nodes at 0.13 to 0.22 V |
+| Mmirror, Mload | lv PMOS | 32 / 4 | 4 | one unit each, wide and long for gain at 0.29 V across them at ff_hot |
+| Mdriver | lv PMOS | 10 / 1 | 5 | ten units at the mirror's gate voltage, short for little capacitance on first |
+| Msink | lv NMOS | 80 / 8 | 10 | ten NB units, 1.56 uA at tt |
+| Mreplica_d | lv PMOS | 1 / 1 | 1 | one unit at Mdriver's current density |
+| Mreplica_z | lv PMOS | 2 / 2 | 1 | replica of Mnull |
+| Mnull | lv PMOS | 2 / 2 | 1 | 230 kOhm at tt, about 8 / gm of Mdriver |
+| Mfeed | lv NMOS | 8 / 8 | 1 | one NB unit into the replica stack |
+| Ccomp | cap_cmim | 22 / 22 | | 0.73 pF, integrating loop 1.1 to 1.3 MHz at code 0 |
+
+## Layout
+
+layout/opamp.tcl draws every device with the kit's generator and a guard ring. The input pair is one row, dummy A1 B1 B2 A2 dummy, in one n-well at the tail. Mmirror and Mload sit side by side in the same orientation, as do the two fold sinks and the two cascodes. Each terminal leaves its device on Metal3, Metal4 stubs take it to a Metal3 bus beside its row, and every bus ends on its net's Metal4 track at the right of the block, where the ports are labelled. Ccomp stands right of the tracks with its bottom plate on OUT and its top plate on comp. The block is 13,742 um2 with 770 fF of extracted wiring capacitance (`signoff run signoff/opamp.toml --only drc,lvs,pex`, which passes).
 
 ## Benches
 
-benches/blocks/opamp_ac.sp biases the op-amp from the reference cell. It measures the open-loop gain at OUT 0.15, 0.35 and 0.55 V with the integrating network and a 1 pF hold capacitor behind 5 kOhm on OUT. It takes the loop gain by Tian's method at INN for the integrating loops (Cint 1.3 pF, feedback factor 0.57 and 0.78, hold capacitor tracking) and for the clamp loop through 10 kOhm and 50 kOhm. benches/blocks/opamp_tran.sp runs a 0.2 to 0.5 V follower step into 1 pF and the integrator with kit switches (clamp, reset, 8 nA for 50 us, hold tracking in the last 5 us).
+benches/blocks/opamp_ac.sp biases the op-amp from the reference cell. It measures the open-loop gain at OUT 0.15, 0.35 and 0.55 V with the integrating network and a 1 pF hold capacitor behind 5 kOhm on OUT, and prints gm and gds of every device at OUT 0.15 and 0.55 V and the margin of Msink over its saturation voltage at OUT 0.15 V. It takes the loop gain by Tian's method for two integrating loops and two clamp loops. benches/blocks/opamp_tran.sp runs a 0.2 to 0.5 V follower step into 1 pF, with the follower on a reference of its own as in a column, and the integrator with kit switches.
 
 ## Results
 
-| Figure | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- |
-| A0 at OUT 0.15 V (dB) | 62.2 | 65.5 | 51.9 |
-| A0 at OUT 0.35 V (dB) | 64.3 | 67.2 | 57.5 |
-| A0 at OUT 0.55 V (dB) | 66.2 | 69.1 | 58.1 |
-| unity-gain frequency (MHz) | 1.53 | 1.39 | 1.70 |
-| phase margin, integrating, 0.57 (deg) | 90.4 | 94.1 | 85.1 |
-| phase margin, integrating, 0.78 (deg) | 91.9 | 96.6 | 85.4 |
-| phase margin, clamp 10 kOhm (deg) | 92.0 | 98.3 | 83.4 |
-| phase margin, clamp 50 kOhm (deg) | 77.8 | 85.0 | 68.2 |
-| slew rate, slower edge (V/us) | 0.49 | 0.31 | 0.76 |
-| follower settling to 1 mV (us) | 0.85 | 1.22 | 0.44 |
-| supply current (uA) | 2.95 | 2.01 | 4.89 |
-| integrator slope error (%) | -0.17 | 0.03 | -0.40 |
+Block figures are from `signoff sim signoff/throic.toml opamp_ac` and `opamp_tran` at each corner (schematic). Column figures are from `signoff sim signoff/throic.toml loop` and `frame` (schematic) and from `signoff sim signoff/opamp.toml loop` (extracted op-amp, other blocks as schematics).
+
+| Figure | tt | ss_cold | ff_hot | Run, view |
+| --- | --- | --- | --- | --- |
+| A0 at OUT 0.15 V (dB) | 89.1 | 93.9 | 74.8 | opamp_ac, schematic |
+| A0 at OUT 0.35 V (dB) | 90.5 | 95.0 | 80.3 | opamp_ac, schematic |
+| A0 at OUT 0.55 V (dB) | 92.0 | 96.1 | 81.9 | opamp_ac, schematic |
+| Msink margin over its saturation voltage at OUT 0.15 V (mV) | 38 | 63 | -1.5 | opamp_ac, schematic |
+| slew rate, slower edge (V/us) | 0.54 | 0.32 | 1.14 | opamp_tran, schematic |
+| follower settling to 1 mV (us) | 0.67 | 1.06 | 0.40 | opamp_tran, schematic |
+| supply current (uA) | 2.89 | 1.85 | 5.94 | opamp_tran, schematic |
+| integrator slope error (%) | -0.16 | -0.003 | -0.48 | opamp_tran, schematic |
+| integrating loop unity-gain frequency, code 0 (MHz) | 1.12 | not run to the end | 1.29 | loop, schematic |
+| phase margin, integrating (deg) | 88.4 | not run to the end | 83.6 | loop, schematic |
+| phase margin, clamped (deg) | 69.8 | not run to the end | 65.8 | loop, schematic |
+| integrating loop unity-gain frequency, code 0 (MHz) | 1.10 | 1.32 | 1.29 | loop, extracted |
+| phase margin, integrating (deg) | 78.8 | 64.7 | 77.4 | loop, extracted |
+| phase margin, clamped (deg) | 59.6 | 57.0 | 58.2 | loop, extracted |
+| held signal at 8 nA (V) | 0.3062 | 0.2766 | 0.3346 | frame, schematic |
+
+The schematic loop run at ss_cold stopped in the bias search (see the failures note). The readout noise at tt and 125 C is 22,131 e- (noise, schematic), where the first cut gave 21,846 e- with the same other blocks.
 
 ## Open points
 
-The open-loop gain misses 70 dB at every corner. The NMOS devices of the kit have an intrinsic gain of only 30 to 35 dB at these drain voltages, and Mload works at the gate voltage of Mdriver (0.19 to 0.34 V). At ff_hot Mdriver leaves saturation near OUT 0.15 V. A cascoded mirror does not fit under that gate voltage, so 70 dB needs a change of topology or of the output range.
+At ff_hot and OUT 0.15 V the second stage gives only 25 dB because Msink sits at its saturation voltage, which the kit's NMOS model puts at 0.145 to 0.151 V at 125 C for every width and length tried. The first stage gives 50 dB there. A finite gain of 74.8 dB leaves a charge error of 1 / (A0 times the feedback factor), below 0.04 %, against the 0.2 % that the transimpedance budget leaves for other terms (Architecture, Budgets).
 
-The phase margins above 80 degrees come from a nulling zero below the crossover. A pole-zero doublet of this kind slows the final settling, and the integrator bench should be watched for it.
+The op-amp's share of the readout noise grew by about 3,500 e- in quadrature over the first cut, more than the op-amp's 2,200 e- line (Architecture, Budgets). The fold sinks and the PMOS mirror add their noise to the pair's.
