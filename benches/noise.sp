@@ -28,6 +28,9 @@ lpath_s xcol.s vs 1e15
 lpath_x xcol.out xcol.x 1e15
 btemperature die_temperature 0 v=temper
 
+* The reference has a second solution with PB about 0.15 V nearer VDD, which two unconverged operating points
+* of the bias search left in place at ss_cold. The nodesets start every search step near the intended one.
+.nodeset v(xcol.pb)={vdd-0.4} v(xcol.nb)=0.15
 .include $ROOT/benches/parts/bias_search.sp
 
 .control

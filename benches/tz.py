@@ -1,7 +1,8 @@
 import os
 import sys
 
-from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
+from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, search_control,
+                         simulate)
 from throic import MeasurementError
 from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
@@ -83,11 +84,10 @@ def search(name, conditions):
     return pins
 
 
-def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines,
-               closing=""):
+def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines):
     """Line 1 at the low current with the search refining the pins, a later line at the high current with them held."""
     control = SEARCH_CONTROL + setup
-    control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines) + closing
+    control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines)
     names = SEARCH_FIGURES + figures_once
     names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
     saves = [*SEARCH_SAVES, "v(aout)", "v(xcol.out)", "v(clamp)", "v(sh)", *saves]
@@ -129,30 +129,41 @@ def bench_sources(current):
     ]
 
 
-# Two more columns held integrating on the same pins, with resistors for the bolometers at the run's temperature
-# and S forced to VS and 10 mV above it. The op-amp closes through 1 MOhm from OUT to X.
-ROUT_SOURCES = [
-    "vrout_low rout_low 0 0",
-    "rrout_low rout_low low 1k",
-    "rrout_high vdd high 1k",
-    *(line for k, step in ((1, 0), (2, 0.01)) for line in (
-        f"xrout{k} vdd 0 vs vref vrst vgi vgs bola_rout{k} bols_rout{k} cal_rout{k} low high low high high"
-        f" trim4 trim3 trim2 trim1 trim0 aout_rout{k} throic_column",
-        f"rrout_active{k} bola_rout{k} 0 r={{100k * exp(-0.02 * (temper - 27))}}",
-        f"rrout_blind{k} vdet bols_rout{k} r={{100k * exp(-0.02 * (temper - 27))}}",
-        f"crout_cal{k} cal_rout{k} 0 2p",
-        f"vrout_s{k} xrout{k}.s rout_s{k} 0",
-        f"vrout_step{k} rout_s{k} vs {step}",
-        f"rrout_x{k} xrout{k}.out xrout{k}.x 1meg",
-    )),
-]
-ROUT_CONTROL = """
-* output resistance at S from the two held columns at the end of line 2's window
-let rout_at = end2 - 1u
-meas tran rout_base find i(vrout_s1) at=$&rout_at
-meas tran rout_step find i(vrout_s2) at=$&rout_at
+# A DC run of the column held integrating on the searched pins, with resistors for the bolometers at the run's
+# temperature, OUT shorted to X and S forced to VS and 10 mV above it. Columns added to the measure run for this
+# shared its pins and once left the measured column with a quarter of its gain missing.
+ROUT_DECK = """throic transimpedance bench, output resistance at S
+.include {header}
+{conditions}
+.include {netlist}
+{leaves}
+.include {root}/spice/throic_column.sp
+.param code={code} hold=0 quiet=1
+.include {root}/benches/parts/pins.sp
+vgi_set vgi_set 0 {vgi}
+vgs_set vgs_set 0 {vgs}
+ical cal_source 0 0
+vdetector vdet 0 {{vdet}}
+vphase_rst rst_source 0 0
+vphase_rstd rstd_source 0 {{vdd}}
+vphase_clamp clamp_source 0 0
+vphase_intg intg_source 0 {{vdd}}
+vphase_sh sh_source 0 {{vdd}}
+.include {root}/benches/parts/static_bench.sp
+ractive bola 0 r={{100k * exp(-0.02 * (temper - 27))}}
+rblind vdet bols r={{100k * exp(-0.02 * (temper - 27))}}
+vloop xcol.out xcol.x 0
+vforce xcol.s forced 0
+vlevel forced vs 0
+
+.control
+dc vlevel 0 0.01 0.01
+let rout_base = i(vforce)[0]
+let rout_step = i(vforce)[1]
 print rout_base
 print rout_step
+.endc
+.end
 """
 ROUT_FIGURES = ["rout_base", "rout_step"]
 
@@ -164,15 +175,19 @@ def transimpedance(code):
     line. A dark run of the same lines with the source at zero gives each line's reference.
     """
     pins = search("search", ROW_CONDITIONS)
-    found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP) + ROUT_SOURCES,
-                       ["i(vbench)", "@cbench[i]", "i(vrout_s1)", "i(vrout_s2)"], BENCH_SETUP,
-                       BENCH_CONTROL, ROUT_FIGURES, BENCH_FIGURES, ROW_LINES, ROUT_CONTROL)
+    found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP), ["i(vbench)", "@cbench[i]"],
+                       BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
     currents = [found[f"bench{k}"] for k in ROW_LINES]
     check("measure", reach_faults(LOW_A, currents[0], BENCH_TOLERANCE) + reach_faults(HIGH_A, currents[1], BENCH_TOLERANCE))
     dark = read_lines("dark", ROW_CONDITIONS, code, pins, bench_sources(0), ["i(vbench)", "@cbench[i]"],
                       BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
     check("dark", [f"{1e12 * dark[f'bench{k}']:.1f} pA reached S in dark line {k}" for k in ROW_LINES
                    if abs(dark[f"bench{k}"]) > DARK_LIMIT_A])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = ROUT_DECK.format(header=os.environ["SIGNOFF_HEADER"], conditions="\n".join(ROW_CONDITIONS), netlist=netlist,
+                            leaves="\n".join(leaf_includes(netlist)), root=ROOT, code=code,
+                            vgi=f"{found['vgi_pin']:.6f}", vgs=f"{found['vgs_pin']:.6f}")
+    found.update(simulate("rout", text, ROUT_FIGURES, "tz"))
     return found, dark, currents
 
 

@@ -7,10 +7,6 @@ npair vdet bols bola active_return row pair_model
 vactive active_return 0 0
 vrow row 0 1
 
-* The reference has a second solution with PB about 0.15 V nearer VDD, which two unconverged operating points
-* left in place at ss_cold. The nodesets start every search step near the intended one.
-.nodeset v(pb)={vdd - 0.4} v(nb)=0.15
-
 * bias pins, held at what the search finds, as a camera's DACs hold them
 vgi_set vgi_set 0 {vgi_start}
 vgs_set vgs_set 0 {vgs_start}

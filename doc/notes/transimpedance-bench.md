@@ -1,6 +1,6 @@
 # Transimpedance bench
 
-The bench tz trims the column once at 27 C and 1.2 V at the corner's process, then measures the held-output transimpedance at the trimmed code at the row's temperature and supply. It is a command bench (benches/tz.py). It writes five decks into its run folder and runs each one in its own ngspice process with the transient as the first analysis, because the Icarus shim of the co-simulated sequencer serves only the first analysis of a process.
+The bench tz trims the column once at 27 C and 1.2 V at the corner's process, then measures the held-output transimpedance at the trimmed code at the row's temperature and supply. It is a command bench (benches/tz.py). It writes six decks into its run folder and runs each one in its own ngspice process with the transient as the first analysis, because the Icarus shim of the co-simulated sequencer serves only the first analysis of a process.
 
 | run | conditions | simulated | result |
 |---|---|---|---|
@@ -9,6 +9,7 @@ The bench tz trims the column once at 27 C and 1.2 V at the corner's process, th
 | search | the row's temperature, VDD and VDET at the row's supply | line 1's search window | VGI and VGS |
 | measure | as search, trimmed code | 2 lines | held outputs at 2 nA (line 1) and 8 nA (line 2) from the bench source at S |
 | dark | as measure, bench source at zero | 2 lines | each line's dark output |
+| rout | as measure, DC | none | output resistance at S |
 
 Each run after a search starts its servos at the pins that the search found and searches again in line 1's window. The pins are then held. The calibration sink is on from the operating point at 2 nA and steps to 8 nA in line 2's reset. The code comes from `pick_code` with the bank read from the cbank netlist. A code outside 0 to 31 stops the bench with the code that the slope would need. The bench source at S is the frame bench's (1 GOhm and 20 fF returning to VS) and steps in line 2's reset. The slope is taken from each held output less the dark run's output of the same line, because at 125 C the pair heats from line to line with its pins held and the dark output moves by about 1 mV a line.
 
@@ -35,7 +36,7 @@ The bench fails when ngspice reports an error or a failed measure, when a figure
 | low_na, high_na | current that reached S from the bench source |
 | held_low_v, held_high_v, dark_low_v, dark_high_v | held outputs of the measure and dark runs, read 2 us after each hold |
 | s_low_mv, s_high_mv, s_dark_mv | V(S) less VS in the middle of each window, at 2 nA, 8 nA and dark |
-| rout_s_mohm | DC output resistance at S of two more columns in the measure run, held integrating on the same pins with resistors for the bolometers, S forced to VS and 10 mV above it |
+| rout_s_mohm | DC output resistance at S from a run of its own: the column held integrating on the searched pins, resistors for the bolometers, OUT shorted to X, S forced to VS and 10 mV above it |
 | vgi_v, vgs_v, active_bolometer_mv, blind_bolometer_mv, pair_residual_pa | pins and pair at the end of the measure run's search window |
 
 ## Failures found
@@ -75,3 +76,7 @@ The row holds at -40 C at every corner and fails at 125 C at every corner, by 4.
 ### First search with the regulated cascodes
 
 With the regulated cascodes in the injection cell, the first search window ended with 1,144 to 1,488 pA at S at 125 C (tz at tt and ff_hot, 125 C, schematic), because the boosters settle in about 4 us of the 9 us window. The first search only gives the start pins, so it is now held to 5 nA. The read run's own search is still held to 50 pA.
+
+### Output-resistance columns in the measure run
+
+The first form of rout_s_mohm added two more columns to the measure run, held integrating with S forced by sources and OUT returned to X through 1 MOhm, on the same pins as the measured column. At ss_cold, 125 C and 1.32 V the measure run then read 28.87 mV/nA against 37.60 expected (tz, drawn core extracted, `signoff run`). The same deck with 0 V probes added at S read 37.6, and a copy with a 10 ns step stopped on a time step too small at the added columns' S source. The added columns shared the pins and the solver's steps with the measured one and were not settled. The output resistance now comes from a DC run of its own, with OUT shorted to X, and the same case reads 37.64 mV/nA with 720 MOhm at S.
