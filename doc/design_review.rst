@@ -139,29 +139,29 @@ R-1 to R-6 kept the benches from measuring the column. R-7 to R-12 are faults of
      - Pins from a bias search with the pair connected, in a run of its own, then a run on those pins with the pair disconnected from its operating point, the pins printed.
      - leak at ff_hot prints vgi_v, vgs_v and both open pads.
    * - R-7
-     - The output resistance at S was 5.3 MOhm at 125 C.
-     - Regulated cascodes (DR-14).
-     - inj_rout; tz at 125 C.
+     - The output resistance at S was 5.3 MOhm at 125 C, and the transimpedance fell 4.2 % from tt to ff_hot after a 27 C trim.
+     - Regulated cascodes (DR-14). The remaining loss at 125 C came from the bias lines: the op-amp's output source and the follower's current source coupled their drain swings into PB and NB, which move the injection cell's current at S with the signal (Transimpedance at 125 C). The follower's source now takes a local copy of the reference unit, and the redrawn op-amp drives OUT from a PMOS stage. MCLX is halved and its driver slowed, so CLAMP leaves less charge at X (Switches, charge on S).
+     - tz at every corner, supply and temperature with the drawn core extracted, which prints the output resistance at S (720 MOhm at ss_cold, 125 C, 1.32 V). frame s_after_clamp_mv -0.14 mV at tt (schematic switches).
    * - R-8
      - 7.4 nA leaked into S at ff_hot with the pair disconnected.
      - MS in a well at BOLS, a PMOS dummy off through integration (DR-15 to DR-17).
-     - leak at ff_hot, 8.7 pA on the schematic.
+     - leak at ff_hot with the switches extracted, 7.7 pA.
    * - R-9
      - The follower ran at 0.24 uA at tt.
-     - MB is ten copies of the reference's 8 um / 8 um unit.
-     - shf_track, 1.55 uA at tt, and AOUT within 0.11 mV of its final value 1 us after the hold at ss_cold.
+     - MB is seven copies of a local copy of the reference's 8 um / 8 um unit (Follower bias).
+     - shf_track, 1.54 uA in MB at tt, and AOUT within 0.003 mV of its final value 1 us after the hold at every corner.
    * - R-10
      - The op-amp gain was 52 to 66 dB.
-     - Not mended yet.
-     - opamp_ac (signoff/pending, opamp_gain).
+     - Folded-cascode first stage into a PMOS mirror, PMOS driver and NMOS sink, NB now used (Op-amp).
+     - opamp_ac, 74.8 to 96.1 dB over OUT 0.15 to 0.55 V at the three corners (schematic). loop with the op-amp extracted, integrating unity-gain frequency 1.10 to 1.32 MHz at code 0.
    * - R-11
      - At code 0, 0.40 pF of parked trim capacitors put VRST noise on OUT with no budget line.
-     - Not mended yet.
-     - cbank_codes prints the capacitance on VRST at code 0.
+     - Unselected trim units park on VSS. A filtered VRST node was tried first and added its own noise and a leak from P (Bank failures).
+     - cbank_codes: 0.84 fF from VRST to S at every code on the extracted bank, under 1 e- for 100 uV rms on VRST. The noise budget has a VRST line (Budgets).
    * - R-12
      - Schematics placed devices with label stubs, and sizes carried no or wrong reasons.
-     - inj and shf are drawn with wires, group labels and a reason beside each size. ref, opamp, cbank, cclamp and switches are not redrawn yet.
-     - reading the schematics.
+     - Every schematic is wired, with group labels and a reason beside each size. The drawn blocks lost their estimated wire loads.
+     - reading the schematics. `make netlists` fails on any xschem warning.
 
 Second review
 -------------
@@ -176,4 +176,4 @@ Second review
    * - The leakage figure was signed, so 45 pA into S would pass a maximum of 20 pA.
      - Fixed. dark_pa is the magnitude and leak_sign the direction. tests/test_leakage.py runs a rising and a falling ramp.
    * - Rows that need extracted transistors are run on the schematic column.
-     - Not built yet. No layout exists. The rows inl, transimpedance, leakage and noise stay in signoff/pending until the benches take the extracted netlists of opamp, cbank, cclamp and switches and fail where one is missing.
+     - Fixed. opamp, cbank, cclamp and switches are drawn in Magic Tcl, and signoff/throic.toml gives each its layout, so every column bench simulates their extracted netlists. Each has a configuration of kind analog of its own with its locked row.
