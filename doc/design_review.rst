@@ -145,7 +145,7 @@ R-1 to R-6 kept the benches from measuring the column. R-7 to R-12 are faults of
    * - R-8
      - 7.4 nA leaked into S at ff_hot with the pair disconnected.
      - MS in a well at BOLS, a PMOS dummy off through integration (DR-15 to DR-17).
-     - leak at ff_hot with the switches extracted, 7.7 pA.
+     - leak at ff_hot with the drawn core extracted, 10.7 pA.
    * - R-9
      - The follower ran at 0.24 uA at tt.
      - MB is seven copies of a local copy of the reference's 8 um / 8 um unit (Follower bias).

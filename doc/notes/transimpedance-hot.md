@@ -30,4 +30,10 @@ Two devices couple their drain swings into PB through their gate-drain capacitan
 | 2 | follower's MB on a local copy of the reference unit (Follower bias, Local bias) | 37.13 mV/nA against 37.56 expected by the trim | -0.012 mV/nA | tz, schematic |
 | 3 | op-amp's Msource and Mfeed on a local PMOS diode fed from NB, Msource at 11 units to keep its current, in a netlist edited outside the repository | 37.39 mV/nA against 37.50 expected | -0.002 mV/nA | tz, schematic |
 
-Attempt 3 was a trial on the first op-amp, and the same local bias goes into the redrawn op-amp.
+| 4 | redrawn op-amp (Op-amp): OUT driven by a PMOS stage with an NMOS sink on NB | 37.41 mV/nA against 37.53 expected | -0.003 mV/nA | tz, schematic |
+
+Attempt 3 was a trial on the first op-amp. The redrawn op-amp's output sink still has its drain on OUT and its gate on NB, and its coupling reached S at less than 0.3 % (attempt 4), so it keeps NB.
+
+## Result
+
+With the drawn core extracted the row reads 37.17 to 37.65 mV/nA over the three corners, both supplies and both temperatures, the lowest at ff_hot and 125 C (`signoff run signoff/throic.toml`).
