@@ -11,6 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from block_table import read_run
 from throic import MeasurementError
 
 # the crossings of the specification's ranges that its three corners leave out
@@ -40,6 +41,8 @@ CHECKS = [
     ("shf", "shf_track", [("settle_1us_abs_mv", None, 0.4, "0.1 % of full scale 1 us after the hold")]),
     ("cclamp and column", "frame", [("signal_v", 0.252, 0.348, "row function_corners")]),
 ]
+
+COLUMN_BENCHES = {"frame"}
 
 FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf)")
 
@@ -99,8 +102,8 @@ def derived(bench, found):
         if None in codes:
             raise MeasurementError("cbank_codes: not every code printed")
         steps = [100 * (after - before) / codes[16] for before, after in zip(codes, codes[1:])]
-        found["step_min_pct"] = min(steps)
-        found["step_max_pct"] = max(steps)
+        found.setdefault("step_min_pct", min(steps))
+        found.setdefault("step_max_pct", max(steps))
     if bench == "shf_track":
         if "settle_1us_mv" not in found:
             raise MeasurementError("shf_track: settle_1us_mv not printed")
@@ -125,13 +128,23 @@ def judge(found, pattern, least, most):
 
 
 def run(config, folder, bench, case):
+    """One bench at one case. Block benches read device parameters by instance name, which only the schematic has,
+    so they run on the schematics as `make blocks` does, and the column's frame bench on the drawn core."""
     out = folder / bench / case
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", case, "--out", str(out), "-j", "1"],
-                          cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", str(config), bench, "--corner", case, "--out", str(out), "-j", "1"]
+    if bench not in COLUMN_BENCHES:
+        command.append("--schematic")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / bench).mkdir(parents=True, exist_ok=True)
     (folder / bench / f"{case}.log").write_text(done.stdout + done.stderr)
+    (folder / bench / f"{case}.status").write_text(f"{done.returncode}\n")
     try:
-        return derived(bench, parse(done.stdout + done.stderr, bench, case)), None
+        parse(done.stdout + done.stderr, bench, case)
+        # the printed line is cut short, so the figures come from the run's log
+        found, _, message = read_run(folder / bench, bench, case)
+        if message:
+            raise MeasurementError(f"{bench} at {case}: {message}")
+        return derived(bench, found), None
     except MeasurementError as error:
         return None, str(error)
 
@@ -149,8 +162,9 @@ def report(results, folder):
         "",
         "# Crossings",
         "",
-        "Each block's shortest bench runs once through `signoff sim` on the block schematics and the drawn "
-        "blocks' extracted netlists, at each crossing of the specification's ranges that its three corners leave out. "
+        "Each block's shortest bench runs once through `signoff sim` at each crossing of the specification's ranges "
+        "that its three corners leave out. The block benches run on the schematics, as in doc/blocks.md, and the "
+        "frame bench on the column with its drawn blocks extracted. "
         "A cell gives the worst value of the figures that match and whether it holds its bound.",
         "",
         "| case | conditions |",
