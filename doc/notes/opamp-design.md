@@ -66,15 +66,15 @@ Block figures are from `signoff sim signoff/throic.toml opamp_ac` and `opamp_tra
 | follower settling to 1 mV (us) | 0.67 | 1.06 | 0.40 | opamp_tran, schematic |
 | supply current (uA) | 2.89 | 1.85 | 5.94 | opamp_tran, schematic |
 | integrator slope error (%) | -0.16 | -0.003 | -0.48 | opamp_tran, schematic |
-| integrating loop unity-gain frequency, code 0 (MHz) | 1.12 | not run to the end | 1.29 | loop, schematic |
-| phase margin, integrating (deg) | 88.4 | not run to the end | 83.6 | loop, schematic |
-| phase margin, clamped (deg) | 69.8 | not run to the end | 65.8 | loop, schematic |
+| integrating loop unity-gain frequency, code 0 (MHz) | 1.12 | 1.40 | 1.29 | loop, schematic |
+| phase margin, integrating (deg) | 88.4 | 81.1 | 83.6 | loop, schematic |
+| phase margin, clamped (deg) | 69.8 | 71.1 | 65.8 | loop, schematic |
 | integrating loop unity-gain frequency, code 0 (MHz) | 1.10 | 1.32 | 1.29 | loop, extracted |
 | phase margin, integrating (deg) | 78.8 | 64.7 | 77.4 | loop, extracted |
 | phase margin, clamped (deg) | 59.6 | 57.0 | 58.2 | loop, extracted |
 | held signal at 8 nA (V) | 0.3062 | 0.2766 | 0.3346 | frame, schematic |
 
-The schematic loop run at ss_cold stopped in the bias search (see the failures note). The readout noise at tt and 125 C is 22,131 e- (noise, schematic), where the first cut gave 21,846 e- with the same other blocks.
+The schematic loop run at ss_cold first stopped in the bias search (see the failures note). With nodesets on PB and NB in the decks that search, it ran to its end, and its figures above come from that run. The readout noise at tt and 125 C is 22,131 e- (noise, schematic), where the first cut gave 21,846 e- with the same other blocks.
 
 ## Open points
 
