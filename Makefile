@@ -64,7 +64,7 @@ blocks: $(BLOCK_RUNS)
 # a failed run keeps its log and exit status for the table
 $(BLOCK_RUNS): all
 	@mkdir -p $(@D)
-	signoff sim signoff/throic.toml $(notdir $(@D)) --corner $(basename $(@F)) --out $(basename $@) -j 1 > $@ 2>&1; \
+	signoff sim signoff/throic.toml $(notdir $(@D)) --corner $(basename $(@F)) --out $(basename $@) --schematic -j 1 > $@ 2>&1; \
 		echo $$? > $(basename $@).status
 
 # each block's shortest bench at the crossings that the three corners leave out, outside CI
