@@ -54,7 +54,7 @@ The plot below is doc/frame_tt.png, made by `make sim` (tools/plot_frame.py on t
 
 The op-amp, the integration capacitor bank, the clamp capacitor and the switches are drawn by Magic Tcl scripts in layout/ with the kit's device generators (`make layout`). Each has a configuration of kind analog in signoff/ with its locked row, which `signoff run` judges on the extracted netlist after DRC, LVS and extraction. All four ended SIGNOFF PASS in the clean-clone run of the results table. The pictures are made by `make pictures` (tools/layout_png.py) from the built layouts.
 
-| block | area (um2) | picture |
+| block | drawn area (um2), signoff figure CELL.area_um2 of the clean-clone run | picture |
 |---|---|---|
 | opamp | 13,742 | doc/layout_opamp.png |
 | cbank | 2,842 | doc/layout_cbank.png |
