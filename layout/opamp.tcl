@@ -230,12 +230,13 @@ set x 4.0
 set x [place sg13_lv_pmos 2 1 5 $x $y VDD OUT first VDD]
 set x [place sg13_lv_pmos 1 1 1 $x $y VDD rep rep VDD]
 set x [place sg13_lv_pmos 2 2 1 $x $y rep zgate zgate VDD]
-set x [place sg13_lv_pmos 2 2 1 $x $y first comp zgate VDD]
+set x [place sg13_lv_pmos 3 2 1 $x $y first comp zgate VDD]
 lassign [row_bounds] top bottom
 buses $top $bottom
 
 # Miller capacitor right of the spine, bottom plate (Metal5) on OUT, top plate (TopMetal1) on comp
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 22 l 22 doports 0]
+set cap_side 26.0
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side doports 0]
 load opamp
 set cap_x [expr {$spine + 0.8 * [llength $nets] + 6.0}]
 set cap_y 5.0
@@ -254,7 +255,7 @@ rect metal4 [expr {$cap_x - 1.3}] [expr {$tab_y - 0.3}] [expr {$cap_x - 0.7}] [e
 rect metal5 [expr {$cap_x - 1.4}] [expr {$tab_y - 0.4}] [expr {$cap_x + 1.0}] [expr {$tab_y + 0.4}]
 
 # comp: TopMetal1 off the top plate to a TopVia1 on a Metal5 island below the capacitor
-set top_x [expr {$cap_x + 11.6}]
+set top_x [expr {$cap_x + $cap_side / 2 + 0.6}]
 set island_y [expr {$cap_y - 4.0}]
 rect metal6 [expr {$top_x - 1.0}] [expr {$island_y - 1.0}] [expr {$top_x + 1.0}] [expr {$cap_y + 2.0}]
 rect via5 [expr {$top_x - 0.31}] [expr {$island_y - 0.31}] [expr {$top_x + 0.31}] [expr {$island_y + 0.31}]

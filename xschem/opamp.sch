@@ -229,10 +229,10 @@ as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=Msink l=8u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=17.6p ad=15.2p ps=100.4u pd=83.8u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 1 {name=Mnull l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 1 {name=Mnull l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=Ccomp model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=Ccomp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=Mreplica_d l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -289,10 +289,11 @@ mirror's |VGS|, short for little capacitance on first} 1300 -900 0 0 0.2 0.2 {}
 T {Msink 80 / 8, 10 fingers:
 ten NB units, 1.56 uA at tt} 1440 150 0 0 0.2 0.2 {}
 T {Miller capacitor} 1220 -250 0 0 0.3 0.3 {}
-T {Ccomp 22 x 22 um, 0.73 pF:
-integrating loop 1.1 to 1.3 MHz at code 0} 1220 -220 0 0 0.2 0.2 {}
+T {Ccomp 26 x 26 um, 1.02 pF:
+unity gain at 1.1 to 1.9 MHz over corners and crossings} 1220 -220 0 0 0.2 0.2 {}
 T {nulling resistor and its replica} 1660 -930 0 0 0.3 0.3 {}
 T {Mreplica_d 1 / 1: Mdriver's density at one unit
-Mreplica_z, Mnull 2 / 2: Mnull in triode at the
-|VGS| of Mreplica_z, about 8 / gm of Mdriver} 1660 -440 0 0 0.2 0.2 {}
+Mreplica_z 2 / 2, Mnull 3 / 2: Mnull in triode at the
+|VGS| of Mreplica_z, about 5 / gm of Mdriver, zero near
+the crossover for phase lead, not below it} 1660 -440 0 0 0.2 0.2 {}
 T {Mfeed 8 / 8: one NB unit} 1660 150 0 0 0.2 0.2 {}

@@ -40,13 +40,13 @@ Currents are in reference units (156 nA at tt).
 | Msink | lv NMOS | 80 / 8 | 10 | ten NB units, 1.56 uA at tt |
 | Mreplica_d | lv PMOS | 1 / 1 | 1 | one unit at Mdriver's current density |
 | Mreplica_z | lv PMOS | 2 / 2 | 1 | replica of Mnull |
-| Mnull | lv PMOS | 2 / 2 | 1 | 230 kOhm at tt, about 8 / gm of Mdriver |
+| Mnull | lv PMOS | 3 / 2 | 1 | about 5 / gm of Mdriver, zero near the crossover |
 | Mfeed | lv NMOS | 8 / 8 | 1 | one NB unit into the replica stack |
-| Ccomp | cap_cmim | 22 / 22 | | 0.73 pF, integrating loop 1.1 to 1.3 MHz at code 0 |
+| Ccomp | cap_cmim | 26 / 26 | | 1.02 pF, open-loop unity gain 1.1 to 1.9 MHz over corners and crossings |
 
 ## Layout
 
-layout/opamp.tcl draws every device with the kit's generator and a guard ring. The input pair is one row, dummy A1 B1 B2 A2 dummy, in one n-well at the tail. Mmirror and Mload sit side by side in the same orientation, as do the two fold sinks and the two cascodes. Each terminal leaves its device on Metal3, Metal4 stubs take it to a Metal3 bus beside its row, and every bus ends on its net's Metal4 track at the right of the block, where the ports are labelled. Ccomp stands right of the tracks with its bottom plate on OUT and its top plate on comp. The block is 13,742 um2 with 770 fF of extracted wiring capacitance (`signoff run signoff/opamp.toml --only drc,lvs,pex`, which passes).
+layout/opamp.tcl draws every device with the kit's generator and a guard ring. The input pair is one row, dummy A1 B1 B2 A2 dummy, in one n-well at the tail. Mmirror and Mload sit side by side in the same orientation, as do the two fold sinks and the two cascodes. Each terminal leaves its device on Metal3, Metal4 stubs take it to a Metal3 bus beside its row, and every bus ends on its net's Metal4 track at the right of the block, where the ports are labelled. Ccomp stands right of the tracks with its bottom plate on OUT and its top plate on comp. The block is 14,190 um2 (`signoff run signoff/opamp.toml`, SIGNOFF PASS, with the 26 um Miller capacitor).
 
 ## Benches
 
@@ -73,6 +73,8 @@ Block figures are from `signoff sim signoff/throic.toml opamp_ac` and `opamp_tra
 | phase margin, integrating (deg) | 78.8 | 64.7 | 77.4 | loop, extracted |
 | phase margin, clamped (deg) | 59.6 | 57.0 | 58.2 | loop, extracted |
 | held signal at 8 nA (V) | 0.3062 | 0.2766 | 0.3346 | frame, schematic |
+
+The table is from Mnull 2 / 2 and Ccomp 22 um. With Mnull 3 / 2 and Ccomp 26 um (failures note, unity-gain frequency), `signoff run signoff/opamp.toml` gives phase margins of 85.1, 92.2 and 80.4 deg integrating and 69.1, 75.6 and 65.0 deg clamped at tt, ss_cold and ff_hot (extracted op-amp), opamp_ac gives an open-loop unity-gain frequency of 1.25, 1.45 and 1.51 MHz there (schematic), the frame bench gives 0.3038, 0.2761 and 0.3336 V, and the noise bench at ff_hot and 125 C gives 21,470 e- (both with the extracted op-amp).
 
 The schematic loop run at ss_cold first stopped in the bias search (see the failures note). With nodesets on PB and NB in the decks that search, it ran to its end, and its figures above come from that run. The readout noise at tt and 125 C is 22,131 e- (noise, schematic), where the first cut gave 21,846 e- with the same other blocks.
 

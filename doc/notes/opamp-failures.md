@@ -43,3 +43,16 @@ The schematic loop run at ss_cold (`signoff sim signoff/throic.toml loop --corne
 ## Noise share
 
 The readout noise at tt and 125 C is 22,131 e- with this op-amp and 21,846 e- with the first cut on the same other blocks (noise bench, schematic), so the op-amp adds about 3,500 e- in quadrature, more than its 2,200 e- line. Longer fold sinks and a smaller mirror current have not been tried.
+
+## Unity-gain frequency
+
+The open-loop unity-gain frequency was 2.07 to 2.78 MHz at the three corners and up to 3.33 MHz at the crossings (opamp_ac, schematic), against the 1 to 2 MHz budget (Architecture, Budgets). Mnull at about 8 / gm of the driver put the nulling zero below the crossover, and the gain curve flattened there. Trials ran opamp_ac on the schematic at ss_bcs and ff_wcs, the two crossings that set the range, and then at the other cases.
+
+| Mnull W / L (um) | Ccomp side (um) | unity gain (MHz) | clamp margin (deg) | result |
+| --- | --- | --- | --- | --- |
+| 2 / 2 | 28.7 | 1.45 to 3.43 | 61.4 at ss_bcs | a larger capacitor moves the zero down with the crossover, and ss_bcs rose |
+| 8 / 2 | 22 | 1.20 to 1.31 | 47.7 at ff_wcs | the zero is far above the crossover and gives no lead |
+| 4 / 2 | 22 | 1.23 to 1.69 | 51.2 at ff_hot | too close to the 50 deg row before extraction |
+| 3 / 2 | 26 | 1.14 to 1.87 | 69.8 at ff_hot | kept |
+
+With Mnull at 3 / 2 (about 5 / gm of the driver) and Ccomp 26 um square, the zero sits near the crossover. The slower slew edge at ss_cold is 0.246 V/us (opamp_tran, schematic).
