@@ -9,7 +9,7 @@ The design splits each limit of the specification into shares for the blocks. Th
 | op-amp unity-gain frequency | 1 to 2 MHz | phase margin, settling | opamp_ac, loop |
 | op-amp slew rate | at least 0.2 V/us | frame | opamp_tran |
 | feedback factor | 0.57 to 0.78 integrating (codes 0 to 31), 1 in the clamp state | phase margins, 50 deg | loop at codes 0 and 31 |
-| movement of S at 8 nA | at most 2.5 mV, velocity error and finite gain included | transimpedance | frame s_shift_8na_mv, tz s_high_mv |
+| error current at S at 8 nA | at most 20 pA, the movement of S (float between RST and CLAMP, velocity error and finite gain) over the output resistance at S at 125 C | transimpedance | frame s_shift_8na_mv, tz s_high_mv and rout_s_mohm |
 | output resistance at S at 125 C | at least 250 MOhm a path at ss and ff, 1.08 V | transimpedance | inj_rout |
 | INL | follower 0.25 %, op-amp 0.1 %, S/H 0.1 % | inl, 0.5 % FS | inl |
 | transimpedance | trim step 0.65 %, follower gain 0.4 %, movement of S 0.25 %, rest 0.2 % | transimpedance, 1.5 % | tz |
