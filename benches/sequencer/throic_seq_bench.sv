@@ -150,13 +150,18 @@ module throic_seq_bench;
             + slope_v_per_s / (2.0 * PI * column.OPAMP_UNITY_HZ);
         s_current_v = s_shift_v / column.ROUT_S_OHM * WINDOW_S / cint_f;
         leakage_v = abs(column.LEAKAGE_A) * WINDOW_S / cint_f;
-        hold_v = abs(column.HOLD_STEP_V) + abs(column.HOLD_DROOP_V_PER_S) * READ_COUNT * PERIOD_NS * 1e-9;
+        hold_v = abs(column.HOLD_STEP_V) + droop_v_per_s() * READ_COUNT * PERIOD_NS * 1e-9;
         return 2.0 * column.FOLLOWER_GAIN * (static_v + velocity_v + s_current_v + leakage_v + hold_v) + 1e-6;
+    endfunction
+
+    // the model's droop depends on the held level, which stays below 1 V
+    function automatic real droop_v_per_s();
+        return abs(column.HOLD_DROOP_V_PER_S) + abs(column.HOLD_DROOP_SLOPE_PER_S) * 1.0;
     endfunction
 
     // a hold of up to 590 counts may move by the model's droop; twice that, and 1 uV for rounding
     function automatic real still_tolerance_v();
-        return 2.0 * column.FOLLOWER_GAIN * abs(column.HOLD_DROOP_V_PER_S) * 590 * PERIOD_NS * 1e-9 + 1e-6;
+        return 2.0 * column.FOLLOWER_GAIN * droop_v_per_s() * 590 * PERIOD_NS * 1e-9 + 1e-6;
     endfunction
 
     function automatic real abs(input real value);
