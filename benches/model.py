@@ -273,7 +273,7 @@ def sources():
 def run_static(pins):
     text = STATIC_DECK.format(header=os.environ["SIGNOFF_HEADER"], conditions="\n".join(CONDITIONS),
                               netlist="\n".join(netlist()), root=ROOT, code=CODE, vgi=f"{pins[0]:.6f}",
-                              vgs=f"{pins[1]:.6f}", step=0.01, low=1, high=20e3, probe=2e3)
+                              vgs=f"{pins[1]:.6f}", step=0.01, low=1, high=20e3, probe=20e3)
     found = simulate("static", text, STATIC_NAMES + ["static_out", "static_s", "reset_out"], "model")
     low, high = STATIC_OUT_V
     faults = []

@@ -34,7 +34,7 @@ The command bench benches/model.py (signoff bench `model`) runs four block simul
 | HOLD_STEP_V, HOLD_DROOP_V_PER_S, HOLD_DROOP_SLOPE_PER_S | hold_step_v, hold_droop_v_per_s, hold_droop_slope_per_s | follower | three followers on references of their own holding OUT at 0.18, 0.335 and 0.49 V, SH from a kit inverter, OUT back at 0.40 V 200 ns after the hold as in the column, H 1 and 3 us after the hold; the droop is a line in H |
 | FOLLOWER_GAIN, FOLLOWER_OFFSET_V | follower_gain, follower_offset_v | follower | least-squares line of AOUT against H 2 us after the hold |
 
-The static run also prints the capacitance that the column shows at S (column_cint_f, OUT per ampere of an AC probe at S at 2 kHz), which must lie within 2 % of the bank's code 16, and a DC estimate of the leakage (static_leakage_pa), the current that S's bench path carries while integrating less what the VS pin carried in reset on the same pins, plus what X loses times the ratio of the two AC probes (about 2.2). It is not used by the model. The start run also gives the pins for the static run and for the compared run. The bench checks each run before its figures are used: the search's pair bias and residual, OUT on its dark ramp at 12 us, OUT in its reset and start windows, H tracking OUT before the hold, OUT between 0.15 and 0.55 V in the static integrating state with S on VS, and no ngspice error in any log. A run or a figure that is missing or not a number fails the bench.
+The static run also prints the capacitance that the column shows at S (column_cint_f, OUT per ampere of an AC probe at S at 20 kHz), which must lie within 2 % of the bank's code 16, and a DC estimate of the leakage (static_leakage_pa), the current that S's bench path carries while integrating less what the VS pin carried in reset on the same pins, plus what X loses times the ratio of the two AC probes (about 2.2). It is not used by the model. The start run also gives the pins for the static run and for the compared run. The bench checks each run before its figures are used: the search's pair bias and residual, OUT on its dark ramp at 12 us, OUT in its reset and start windows, H tracking OUT before the hold, OUT between 0.15 and 0.55 V in the static integrating state with S on VS, and no ngspice error in any log. A run or a figure that is missing or not a number fails the bench.
 
 ## Comparison
 
@@ -64,6 +64,7 @@ The compared run takes about 90 s of the CPU and the start run about 27 s. At ev
 | at ss_cold OUT still moved 4.7 mV from 2 to 3 us after CLAMP fell | the loop recovers from the charge of CLAMP and INT for several microseconds (OUT rises 0.18 V in the first 0.2 us at tt) | the start level is read from 10 us on, with the pair's charge since its null taken off |
 | at ff_hot the model read 0.75 % FS high at 8 nA and 0.11 % at 10 pA | the hold's droop follows H (about 720 V/s at 0.2 V and none at 0.54 V at ff_hot, with OUT back at its reset level after the hold), and one mean droop for every level turned that into a gain error; the start level read at 2 us also sat 1 mV high | the droop is a line in H, the follower run returns OUT to 0.40 V after the hold, and the start level is read at 10 us |
 | at ff_hot the model read 0.53 % FS low at 8 nA with the base taken from the column's probe at S | the probe read 1.1868 pF where the transient's slope of OUT gives 1.1820 pF and the bank 1.1805 pF | the bank's capacitances are kept and the probe is a check |
+| at 125 C and 1.08 V the static run stopped on its own check, X's probe 0.06 to 0.07 rad out of phase with S's (`model_figures` in the records at every process corner) | at 2 kHz the conductances at X and S at 125 C are no longer small beside the capacitances | the probes run at 20 kHz, where the same cases read 2.207 in phase and the column's Cint within 0.2 % of the bank's |
 | at ff_hot one search window left 1.5 nA at S in the start run | the injection gate's servo is slow at 125 C from the starting pins | the start run searches in lines 1 and 2 and reads line 2 |
 
 The leakage figure at ff_hot is about 190 pA, from the start run and from the static run's DC estimate alike. A DC check on the static run's pins at ff_hot moved the VS pin's current by 233 pA between RST closed and open (13 pA for RSTD). RST's gate current in reset is nulled by the pair's search together with everything else at S and stops when RST opens, so the pair then draws it out of S through the line, about 8 mV of held output at ff_hot.
