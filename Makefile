@@ -80,3 +80,10 @@ pictures: $(PICTURES)
 
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
+
+# records too long for CI into doc/records.md, then the datasheet's plots from them, failures kept
+.PHONY: records
+records: all
+	$(PYTHON) tools/records.py --jobs 2; status=$$?; \
+	$(PYTHON) tools/plots.py || status=1; \
+	exit $$status

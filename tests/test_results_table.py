@@ -1,0 +1,59 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from results_table import datasheet_table  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/throic.limits.toml"
+
+
+def rows(folder, values, pending_text=""):
+    pending = folder / "pending"
+    pending.write_text(pending_text)
+    text = datasheet_table(values, LIMITS, pending, "extracted core")
+    return {line.split(" | ")[0].strip("| "): [cell.strip() for cell in line.strip("|").split("|")]
+            for line in text.splitlines()[2:]}
+
+
+def test_each_corner_gets_its_own_column(tmp_path):
+    inl = rows(tmp_path, CASES / "records_values.csv")["inl"]
+    assert inl[3:6] == ["0.02", "0.61", "0.03"]
+    assert inl[6:] == ["inl bench", "extracted core", "missed"]
+
+
+def test_a_spread_reads_lowest_to_highest(tmp_path):
+    tz = rows(tmp_path, CASES / "records_values.csv")["transimpedance"]
+    assert tz[3] == "37 to 38 (2 points)"
+    assert tz[4:6] == ["", ""]
+    assert tz[8] == "met"
+
+
+def test_a_point_outside_either_bar_is_missed(tmp_path):
+    for order in ([36.5, 37.5], [37.5, 36.5], [38.5, 37.5], [37.5, 38.5]):
+        values = tmp_path / "values.csv"
+        values.write_text("row,where,value,unit,netlist\n" + "".join(
+            f"transimpedance,tt temp={index} vdd=1.2,{value},mV/nA,schematic\n" for index, value in enumerate(order)))
+        assert rows(tmp_path, values)["transimpedance"][8] == "missed"
+
+
+def test_stretch_pending_and_unrun_rows_say_so(tmp_path):
+    table = rows(tmp_path, CASES / "records_values.csv", "throic:spec:model_agreement  no model yet\n")
+    assert table["noise_stretch"][8] == "stretch, missed"
+    assert table["model_agreement"][7:] == ["model and extracted core", "met, pending"]
+    assert table["power"][7:] == ["", "not yet run"]
+
+
+def test_garbled_missing_or_misplaced_figures_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        rows(tmp_path, CASES / "records_values_garbled.csv")
+    with pytest.raises(SystemExit):
+        rows(tmp_path, tmp_path / "absent.csv")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ninl,hot_corner,0.02,% FS,schematic\n")
+    with pytest.raises(SystemExit):
+        rows(tmp_path, values)

@@ -1,6 +1,6 @@
 # Throic
 
-Throic is a column readout macro for uncooled microbolometer arrays on IHP SG13G2. Each column is a capacitive transimpedance amplifier with single-capacitor correlated double sampling: a clamp capacitor at the op-amp input stores the reset level, the op-amp offset and the reset noise, so that only the integrated charge reaches the 1.3 pF integration capacitor. The column integrates 10 pA to 8 nA of skimmed bolometer current for 50 us and hands a held 0.3 V full scale to the column ADC through a PMOS source follower. A shared SystemVerilog sequencer makes the switch phases from a 10 MHz clock, and a Python procedure sets the 5-bit gain trim.
+Throic is a column readout macro for uncooled microbolometer arrays on IHP SG13G2. Each column is a capacitive transimpedance amplifier with single-capacitor correlated double sampling: a clamp capacitor at the op-amp input stores the reset level, the op-amp offset and the reset noise, so that only the integrated charge reaches the 1.3 pF integration capacitor. The column integrates 10 pA to 8 nA of skimmed bolometer current for 50 us and hands a held 0.3 V full scale to the column ADC through a PMOS source follower. A shared SystemVerilog sequencer makes the switch phases from a 10 MHz clock, and a Python procedure sets the 5-bit gain trim. The [datasheet](doc/datasheet.md) is the reference manual for placing the macro.
 
 ```
    VDET                        +------------------ INT ------------------+

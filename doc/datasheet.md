@@ -1,0 +1,196 @@
+# Throic column readout macro datasheet
+
+Throic is one column of a readout for uncooled microbolometer arrays on IHP SG13G2. The column is a capacitive transimpedance amplifier (CTIA) with single-capacitor correlated double sampling. A clamp capacitor CC in series with the op-amp input stores the reset level of the summing node, the op-amp offset and the reset kT/C noise, so that only the charge integrated after reset reaches the integration capacitor. The column integrates the skimmed bolometer current on a trimmed capacitor and presents the held result to the column ADC through a PMOS source follower. A sequencer shared by all columns makes the switch phases, and a Python procedure sets the 5-bit gain trim once at 27 C.
+
+The column contains a beta-multiplier current reference with start-up, an NMOS injection device and a PMOS skimming device with regulated cascodes, a two-stage Miller op-amp with a folded-cascode first stage, the integration capacitor bank with its 5-bit trim, the clamp capacitor with the reset, clamp and integration switches, and a transmission-gate sample-and-hold with the follower. The op-amp, the bank, the clamp capacitor and the switches are drawn. The reference, the injection cell and the follower are schematics.
+
+## Block diagram
+
+```
+   VDET                        +------------------ INT ------------------+
+    |                          |                                         |
+  Rblind                       P --- PRST --- VRST                       |
+    |                          |                                         |
+ VGS -| MS (regulated        Cint and trim bank (TRIM[4:0])              |
+    |       cascode)           |                                         |
+    +------------------------- S ------ CC ------ X ---(-)\               |
+    |                          |                  |        >------------ OUT --- SH --- H --- follower --- AOUT
+ VGI -| MI (regulated     RST, RSTD to VS   CLAMP to OUT  VREF ---(+)/                   |                   |
+    |       cascode)     MC to CAL                                                  C_H 1 pF          ADC 0.5 pF
+  Ractive                 ref: beta multiplier, bias PB and NB to the cascodes, op-amp and follower
+```
+
+The bolometers, VDET and the ADC input capacitance are outside the macro. A warmer scene lowers the active bolometer's resistance, so MI draws more current out of S and OUT ramps up from VRST. OUT = VRST + Q/Cint at the end of integration.
+
+## Ports
+
+Port names are those of the subcircuit throic_column in spice/throic_column.sp, in its order.
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | column supply |
+| VSS | supply | 0 V | ground |
+| VS | bias input | 0.60 V | reset level of the summing node S |
+| VREF | bias input | 0.40 V | op-amp reference, level of X |
+| VRST | bias input | 0.18 V | start level of OUT, held on the bottom plate P through reset |
+| VGI | bias input | set by the camera | gate of the injection device MI and of the calibration device MC |
+| VGS | bias input | set by the camera | gate of the skimming device MS |
+| BOLA | analog | 0.05 V | active bolometer, whose other end is at ground |
+| BOLS | analog | VDET less 0.05 V | blind bolometer, whose other end is at VDET |
+| CAL | analog input | open in use | calibration current into S through MC, for the trim |
+| RST | digital input | 0 V or VDD | reset switch on S, high closes |
+| RSTD | digital input | 0 V or VDD | dummy of RST, high turns it off |
+| CLAMP | digital input | 0 V or VDD | CLAMP switch from X to OUT and PRST from P to VRST, high closes |
+| INTG | digital input | 0 V or VDD | INT switch from P to OUT, high closes |
+| SH | digital input | 0 V or VDD | sample-and-hold, high tracks, the falling edge holds |
+| TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | digital input | 0 V or VDD, static | gain trim, TRIM4 the most significant bit |
+| AOUT | analog output | 0.2 to 0.9 V | held output to the column ADC |
+
+VS, VREF and VRST are shared by all columns and must be driven from below 30 kOhm. The benches drive them through 1 kOhm with 10 pF, and VGI and VGS through 10 kOhm with 10 pF. VGI and VGS are set at each temperature for 50 mV across each bolometer and no net dark current at S. The phase inputs are buffered inside the column. Code 0 of the trim gives 16 % less capacitance than code 16 and code 31 gives 15 % more, in steps of 1 %.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| die temperature | -40 to 125 C |
+| clock | 10 MHz |
+| line | 640 clock periods (64 us) |
+| integration window | 500 clock periods (50 us), from CLAMP falling to SH falling |
+| input current drawn out of S | 10 pA to 8 nA |
+| integration capacitance at trim code 16 | 1.300 pF |
+| held full scale | 0.3 V above the dark output |
+| transimpedance after trim | 37.5 mV/nA |
+| bias across each bolometer | 50 mV |
+| load on AOUT | 0.5 pF, sampled 1 to 3 us after SH falls |
+
+## Phase timing
+
+The sequencer rtl/throic_seq.sv counts 640 clock periods a line and changes each phase on the clock edge that starts its count. Every time below is from the falling edge of SH that ends the previous line.
+
+| count | time (us) | event |
+|---|---|---|
+| 0 | 0 | SH falls and holds the previous line's output, LINE rises |
+| 1 | 0.1 | INTG falls, LINE falls |
+| 2 | 0.2 | RST and CLAMP rise (PRST with CLAMP), RSTD falls and turns the dummy on |
+| 135 | 13.5 | RST falls |
+| 138 | 13.8 | RSTD rises and keeps the dummy off until the next reset |
+| 140 | 14.0 | CLAMP and PRST fall, integration starts |
+| 141 | 14.1 | INTG rises and joins P to OUT |
+| 590 | 59.0 | SH rises and tracks OUT |
+
+The ADC samples AOUT between 1 and 3 us after SH falls. Every bench reads the held output 2 us after that edge. The sequencer's reset is asynchronous and active low. It parks the column in its reset phase with SH tracking, and the first clock after release starts line 1 at count 0.
+
+![phases and OUT over one line](phases_tt.png)
+
+doc/phases_tt.png is made by tools/plots.py from the frame bench at tt in `make records` (a copy of the bench's deck that also writes the five phases, extracted core). It shows the 8 nA line.
+
+## Results
+
+The table is rewritten by tools/results_table.py from spec/values.csv of a whole `signoff run signoff/throic.toml` (`python3 tools/results_table.py VALUES --run TEXT --datasheet doc/datasheet.md`). A corner column is blank where the row is not held at that corner. The view extracted core means that the op-amp, the bank, the clamp capacitor and the switches are simulated from their extracted layouts and the reference, the injection cell and the follower from their schematics. A row marked pending stands in signoff/pending.
+
+<!-- datasheet results: generated by tools/results_table.py from spec/values.csv of a signoff run -->
+Figures from the whole signoff run of 2026-12-23 that the README's results table also shows (SIGNOFF OPEN). That run predates the op-amp's 26 x 26 um Miller capacitor and 3/2 um nulling device, so its figures are of the earlier op-amp with a 22 x 22 um Miller capacitor and a 2/2 um nulling device.
+
+| row | limit | unit | tt | ss_cold | ff_hot | run | view | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | at least 0.285, at most 0.315 | V | 0.30396 |  |  | frame bench | extracted core | met |
+| function_corners | at least 0.252, at most 0.348 | V | 0.30396 | 0.27647 | 0.33389 | frame bench | extracted core | met |
+| inl | at most 0.5 | % FS | 0.0035221 | 0.0038634 | 0.029219 | inl bench | extracted core | met |
+| transimpedance | at least 36.9375, at most 38.0625 | mV/nA | 37.486 to 37.621 (4 points) | 37.597 to 37.65 (4 points) | 37.17 to 37.51 (4 points) | tz bench, temp -40, 125, vdd 1.08, 1.32 | extracted core | met |
+| offset | at most 0.002 | V | 0.00068507 |  |  | offset bench, 30 samples | extracted core | met |
+| noise | at most 30000 | e- rms | 22175 | 22709 | 21641 | noise bench, temp 125 | extracted core | met |
+| noise_stretch | at most 20000 | e- rms | 20863 | 21441 | 20304 | noise bench, temp 27 | extracted core | stretch, missed |
+| leakage | at most 20 | pA |  |  | 10.654 | leak bench | extracted core | met |
+| phase_margin | at least 50 | deg | 78.24 | 65.25 | 76.62 | loop bench | extracted core | met |
+| phase_margin_clamp | at least 50 | deg | 59.55 | 56.87 | 58.13 | loop bench | extracted core | met |
+| startup | at least 0.9, at most 1.1 |  | 1 | 1 | 1 | startup bench, temp -40 | extracted core | met |
+| power | at most 15 | uW | 6.6654 |  |  | power bench | extracted core | met |
+| model_agreement | at most 1 | % FS |  |  |  | model bench |  | not yet run |
+| sequencer_bench | at most 0 |  |  |  |  | seq bench |  | not yet run |
+| sequencer_reset | at most 0 |  |  |  |  | seq bench |  | not yet run |
+| sequencer_route | at most 0 |  |  |  |  | flow bench |  | not yet run |
+| sequencer_slack_slow | at least 0 | ns |  |  |  | flow bench |  | not yet run |
+| sequencer_slack_fast | at least 0 | ns |  |  |  | flow bench |  | not yet run |
+| sequencer_derate | at least 5 | % |  |  |  | flow bench |  | not yet run |
+<!-- end of datasheet results -->
+
+## Records
+
+Runs too long for CI are made by `make records` (tools/records.py), which writes each figure with its command, view and result in doc/records.md. The plots below are generated from those records by tools/plots.py in the same make target. The records of 2026-12-23 were run on the op-amp with the 26 um Miller capacitor.
+
+### Transfer and linearity
+
+![held output against input current](transfer.png)
+
+doc/transfer.png shows the held output at code 16 less its value in the 10 pA line, against the input current. The lines are the real-number model on each corner's block figures (model_figures bench, 60 currents from 10 pA to 8 nA). The circles are the inl bench's seven lines on the extracted core at the same corner. Each curve is referred to its own 10 pA line, because the transistor lines also carry the active bolometer's self-heating current, the same in every line, which the model is not given here. The model agreement row compares the held outputs themselves, with the pair's measured current added to the model's input (Results).
+
+![INL against input current](inl.png)
+
+doc/inl.png shows each held output's distance from its least-squares line in % of the 0.3 V full scale, from the same runs. The transistors' INL at each corner is in doc/records.md. The model's held output is linear in its input current, so its INL stays at the level of its arithmetic and gives no information about the transistors.
+
+### Transimpedance after trim
+
+![transimpedance over temperature after trim](transimpedance_temperature.png)
+
+doc/transimpedance_temperature.png shows the model's transimpedance after the trim at 27 C and 1.2 V at each process corner, on the block figures at each supply and temperature (model_figures bench, model in Icarus). The trim picked code 17 at tt, 8 at ss_cold and 28 at ff_hot, and the 23 conditions that ran lie between 37.36 and 37.69 mV/nA. The model_figures bench failed at 125 C at 1.08 V at every corner and at 1.2 V at ff_hot (its check on the phase of X's probe), so those four points are missing. The transistor figure of the same row is the tz bench's in the results table.
+
+### Noise over temperature
+
+![readout noise over temperature](noise_temperature.png)
+
+doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. The estimates lie between 18,900 and 22,500 e- rms, below the 30,000 e- rms limit. The stretch goal of 20,000 e- rms at 27 C is missed at every corner. The run at tt and 0 C failed in the noise bench's bias search (an operating point that did not converge) and has no figure.
+
+## Trim
+
+The trim is set once at 27 C and 1.2 V for each die. With the column at code 16, two currents (2 nA and 8 nA) are drawn through CAL in two lines and the held outputs read. throic/trim.py fits the slope and picks the code whose capacitance, taken from the bank's drawn sizes with their perimeter, brings the slope nearest 37.5 mV/nA:
+
+```
+python3 -m throic.trim --bank build/netlist/cbank.spice --reading 2 V2 --reading 8 V8
+```
+
+V2 and V8 are the held outputs in volts. It prints the measured slope, the code, and the slope expected at that code. A slope that needs a code outside 0 to 31 stops the procedure with the code it would need. CAL is left open after the trim.
+
+## MIM area
+
+Each column holds 3,380 um2 of MIM: the bank with its dummy ring (1,176 um2), the clamp capacitor (864 um2), the op-amp's Miller capacitor (676 um2) and the hold capacitor (664 um2). The drawn blocks are measured on the MIM layer of their built layouts and the follower from the cap_cmim sizes of its schematic, by the records' MIM stage (tools/records.py, table in doc/records.md). The kit recommends at most 174,800 um2 of MIM a chip (SG13G2 Layout Rules, Rev. 0.4, section 6.11 MIM, rule MIM.gR), which allows 51 columns on a chip with no other MIM. A wider array exceeds the recommendation. The largest single MIM device, the clamp capacitor at 29.4 x 29.4 um, stays below the rule MIM.g maximum of 5,625 um2 a device.
+
+## Power
+
+The column's supply current is budgeted as 0.5 uA for the reference, 3.0 uA for the op-amp, 1.5 uA for the follower, 0.4 uA for the cascode boosters and 0.2 uA for the phase drivers. The power row measures the column's VDD over a whole line at tt, with the bolometer pair's own bias current excluded and the kit buffers of the shared phases on their own supply. Its figure is in the results table.
+
+## Layout
+
+The op-amp, the bank, the clamp capacitor and the switches are drawn by Magic Tcl scripts in layout/ with the kit's device generators (`make layout`). Each has its own signoff configuration of kind analog, which checks DRC and LVS and simulates the extracted netlist. The areas are the bounding boxes of the built layouts, measured by the records' MIM stage as signoff's CELL.area_um2 measures them, and the pictures are made by tools/layout_png.py (`make pictures`). The reference, the injection cell and the follower are not drawn, and the column has no drawn top level, so the column's own area is not known.
+
+| block | area (um2) | picture |
+|---|---|---|
+| opamp | 14,190 | doc/layout_opamp.png |
+| cbank | 2,842 | doc/layout_cbank.png |
+| cclamp | 936 | doc/layout_cclamp.png |
+| switches | 846 | doc/layout_switches.png |
+
+![op-amp](layout_opamp.png)
+![bank](layout_cbank.png)
+![clamp capacitor](layout_cclamp.png)
+![switches](layout_switches.png)
+
+## Sequencer
+
+The sequencer is shared by all columns of the macro. It goes through the kit's stock OpenROAD flow for ihp-sg13g2 by flow/run.py.
+
+| quantity | value |
+|---|---|
+| die | 100 x 100 um, core 60 x 60 um |
+| standard cells | 100 |
+| standard-cell area | 1,559 um2 |
+
+The cell count and area are the flow's final report (finish__design__instance__count__stdcell and finish__design__instance__area__stdcell) from `signoff sim signoff/throic.toml flow --corner tt --out build/records/flow -j 2`, run on 2026-12-23 with flow/ and rtl/throic_seq.sv as in commit 8608a1e. The same run routed the block with no violation and met setup and hold at the slow and fast corners with a 5 % derate. Its rows are not in the results table above, whose run predates the flow.
+
+## Not yet run
+
+- No whole signoff run has been made on the op-amp with the 26 um Miller capacitor, so the results table holds the earlier op-amp's figures.
+- The model agreement row and the five sequencer rows have not run in a whole signoff run. The sequencer's flow figures above come from one run of the flow bench alone.
+- The noise estimate at tt and 0 C, whose run failed in the bias search.
+- The model's transimpedance after trim at 125 C and 1.08 V at every corner and at 125 C and 1.2 V at ff_hot, where the model_figures bench failed.
+- Layouts of the reference, the injection cell and the follower, and of the column as a whole, so the column's own area is not known.
