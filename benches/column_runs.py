@@ -98,6 +98,15 @@ def simulate(name, text, names, bench):
         raise MeasurementError(f"{name}: {error}; see {folder}/run.log") from None
 
 
+def print_pair(found):
+    """The pins that a search found and the pair's bias at the end of its window."""
+    print(f"vgi_v = {found['vgi_pin']:.6g}")
+    print(f"vgs_v = {found['vgs_pin']:.6g}")
+    print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
+    print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
+    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+
+
 def check(name, faults):
     if faults:
         raise MeasurementError(f"{name}: " + "; ".join(faults))

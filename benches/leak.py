@@ -2,7 +2,7 @@ import os
 import pathlib
 import sys
 
-from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, search_control, simulate
+from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, print_pair, search_control, simulate
 from throic import MeasurementError
 from throic.leakage import input_leakage, report
 from throic.series import read_columns
@@ -98,11 +98,7 @@ def main():
     print(f"bola_open_v = {measured['bola_open']:.5g}")
     print(f"bols_open_v = {measured['bols_open']:.5g}")
     print(f"bench_current_na = {1e9 * measured['reached']:.5g}")
-    print(f"vgi_v = {pins[0]:.6g}")
-    print(f"vgs_v = {pins[1]:.6g}")
-    print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
-    print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
-    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+    print_pair(found)
 
 
 if __name__ == "__main__":

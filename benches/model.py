@@ -2,8 +2,8 @@ import os
 import pathlib
 import sys
 
-from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, search_control,
-                         simulate)
+from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
+                         search_control, simulate)
 from throic import MeasurementError
 from throic.inl import FULL_SCALE_V
 from throic.model import (BANK_CODES, FOLLOWER_LEVELS, START_NAMES, STATIC_NAMES, PARAMETERS, bank_names, extract,
@@ -422,11 +422,7 @@ def main():
         print(f"model_v_{index} = {model[index - 1]:.6g}")
         print(f"transistor_v_{index} = {transistors[index - 1]:.6g}")
         print(f"difference_pct_fs_{index} = {100 * (model[index - 1] - transistors[index - 1]) / FULL_SCALE_V:.4g}")
-    print(f"vgi_v = {found['vgi_pin']:.6g}")
-    print(f"vgs_v = {found['vgs_pin']:.6g}")
-    print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
-    print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
-    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+    print_pair(found)
 
 
 if __name__ == "__main__":

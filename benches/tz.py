@@ -1,8 +1,8 @@
 import os
 import sys
 
-from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, search_control,
-                         simulate)
+from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
+                         search_control, simulate)
 from throic import MeasurementError
 from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
@@ -226,11 +226,7 @@ def main():
     print(f"s_high_mv = {1000 * found['s_mid2']:.4g}")
     print(f"s_dark_mv = {1000 * dark['s_mid2']:.4g}")
     print(f"rout_s_mohm = {rout_s:.4g}")
-    print(f"vgi_v = {found['vgi_pin']:.6g}")
-    print(f"vgs_v = {found['vgs_pin']:.6g}")
-    print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
-    print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
-    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+    print_pair(found)
 
 
 if __name__ == "__main__":
