@@ -6,7 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from results_table import datasheet_table  # noqa: E402
+from results_table import datasheet_table, table  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
 LIMITS = ROOT / "signoff/throic.limits.toml"
@@ -57,3 +57,14 @@ def test_garbled_missing_or_misplaced_figures_fail(tmp_path):
     values.write_text("row,where,value,unit,netlist\ninl,hot_corner,0.02,% FS,schematic\n")
     with pytest.raises(SystemExit):
         rows(tmp_path, values)
+
+
+def test_readme_table_names_each_rows_view_and_verdict(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = table(CASES / "records_values.csv", LIMITS, pending, "extracted core")
+    found = {line.split(" | ")[0].strip("| "): [cell.strip() for cell in line.strip("|").split("|")]
+             for line in text.splitlines()[2:]}
+    assert found["inl"][4:] == ["extracted core", "missed"]
+    assert found["noise_stretch"][5] == "stretch, missed"
+    assert found["model_agreement"][4] == "model and extracted core"

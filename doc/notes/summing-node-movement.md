@@ -82,7 +82,7 @@ Other paths were not tried. Opening CLAMP one count earlier, at count 139, would
 
 ## Decision
 
-CC stays at 1.3 pF. The share of 2.5 mV stands for an error current of at most 20 pA at 8 nA with 125 MOhm at S (Architecture, Operation), and the output resistance at S measured at 125 C is at least 720 MOhm (tz rout_s_mohm, ss_cold at 1.32 V). The worst movement, 2.573 mV at ss_cold, then gives at most 3.6 pA. The larger capacitor would take the movement under 2.5 mV for 333 um2 more MIM a column, where the kit's recommended MIM total already limits the number of columns a chip holds (Datasheet, MIM area). The budget now holds the error current, the movement over the output resistance at S, to 20 pA (Budgets, error current at S), and the design review keeps the case.
+CC stays at 1.3 pF. The share of 2.5 mV stands for an error current of at most 20 pA at 8 nA with 125 MOhm at S (Architecture, Operation), and the output resistance at S is at least 389.5 MOhm over the tz bench's twelve points (rout_s_mohm at ss_cold, 125 C and 1.08 V, in the clean-clone run of .ci/run on 2026-12-23 at commit 1b24f1a). The worst movement, 2.573 mV at ss_cold, over the lowest output resistance gives at most 6.6 pA. The larger capacitor would take the movement under 2.5 mV for 333 um2 more MIM a column, where the kit's recommended MIM total already limits the number of columns a chip holds (Datasheet, MIM area). The budget now holds the error current, the movement over the output resistance at S, to 20 pA (Budgets, error current at S), and the design review keeps the case.
 
 ## Runs
 
