@@ -47,9 +47,7 @@ setplot const
 let supply = 0
 let level = 0
 let failed = 0
-op
-let supply = v(vdd_source)
-destroy
+let supply = @vsupply[dc]
 
 foreach clamped 0 1
   foreach code 0 31

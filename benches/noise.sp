@@ -36,9 +36,7 @@ btemperature die_temperature 0 v=temper
 .control
 setplot const
 let supply = 0
-op
-let supply = v(vdd_source)
-destroy
+let supply = @vsupply[dc]
 
 * integrating with the sample-and-hold tracking
 alter vphase_rst dc = 0

@@ -12,19 +12,25 @@ vgi_set vgi_set 0 {vgi_start}
 vgs_set vgs_set 0 {vgs_start}
 
 * The search runs before the deck's own control block, in the reset state that it sets
-* through the deck's phase sources (vphase_rst and the like). Each pin is bisected over
-* operating points between 0 V and the supply: VGI for 50 mV on the active bolometer,
-* then VGS for no net current into S, read as the current that S returns to the VS pin.
+* through the deck's phase sources (vphase_rst and the like). Each pin is swept from 0 V to the
+* supply in 5 mV steps and then across the step that crosses its target in 25 uV steps, and the
+* crossing is interpolated: VGI for 50 mV on the active bolometer, then VGS for no net current
+* into S, read as the current that S returns to the VS pin.
+* Each sweep point starts from the one before, while separate operating points start afresh,
+* and one of the 80 that a bisection took failed to converge at tt and 0 C.
 .control
 setplot const
-let search_supply = 0
-let search_low = 0
-let search_high = 0
-let search_middle = 0
+let search_supply = @vsupply[dc]
+let search_coarse = 5e-3
+let search_fine = 25e-6
 let search_failed = 0
-op
-let search_supply = v(vdd_source)
-destroy
+let search_index = 0
+let search_found = -1
+let search_length = 0
+let search_start = 0
+let search_stop = 0
+let search_middle = 0
+let search_gate = 0
 
 * reset state
 alter vphase_rst dc = search_supply
@@ -34,53 +40,96 @@ alter vphase_intg dc = 0
 alter vphase_sh dc = search_supply
 
 * injection gate for 50 mV on the active bolometer
-alter vgi_set dc = search_supply
-op
-if v(bola) < 0.05
-  echo "bias search: the active bolometer stays below 50 mV with VGI at the supply"
+dc vgi_set 0 $&search_supply $&search_coarse
+let search_length = length(v(bola))
+let search_index = 0
+let search_found = -1
+while search_index < search_length
+  if v(bola)[search_index] >= 0.05
+    let search_found = search_index
+    break
+  end
+  let search_index = search_index + 1
+end
+if search_found < 1
+  echo "bias search: the active bolometer does not cross 50 mV between VGI at 0 V and at the supply"
   let search_failed = 1
+  let search_gate = search_supply
+else
+  let search_start = v(vgi_set)[search_found - 1]
+  let search_stop = v(vgi_set)[search_found]
 end
 destroy
-let search_low = 0
-let search_high = search_supply
-repeat 40
-  let search_middle = (search_low + search_high) / 2
-  alter vgi_set dc = search_middle
-  op
-  if v(bola) < 0.05
-    let search_low = search_middle
+if search_failed = 0
+  dc vgi_set $&search_start $&search_stop $&search_fine
+  let search_length = length(v(bola))
+  let search_index = 1
+  let search_found = -1
+  while search_index < search_length
+    if v(bola)[search_index] >= 0.05
+      let search_found = search_index
+      break
+    end
+    let search_index = search_index + 1
+  end
+  if search_found < 1
+    echo "bias search: the active bolometer does not cross 50 mV in the fine sweep of VGI"
+    let search_failed = 1
+    let search_gate = search_start
   else
-    let search_high = search_middle
+    let search_low = v(bola)[search_found - 1]
+    let search_high = v(bola)[search_found]
+    let search_start = v(vgi_set)[search_found - 1]
+    let search_stop = v(vgi_set)[search_found]
+    let search_gate = search_start + (0.05 - search_low) * (search_stop - search_start) / (search_high - search_low)
   end
   destroy
 end
-alter vgi_set dc = search_middle
+alter vgi_set dc = search_gate
 
-* skimming gate for no net current into S
-alter vgs_set dc = search_supply
-op
-if i(vs_source) > 0
-  echo "bias search: the net current into S stays positive with VGS at the supply"
+* skimming gate for no net current into S, which falls as VGS rises
+dc vgs_set 0 $&search_supply $&search_coarse
+let search_length = length(i(vs_source))
+let search_index = 0
+let search_found = -1
+while search_index < search_length
+  if i(vs_source)[search_index] <= 0
+    let search_found = search_index
+    break
+  end
+  let search_index = search_index + 1
+end
+if search_found < 1
+  echo "bias search: the net current into S does not change sign between VGS at 0 V and at the supply"
   let search_failed = 1
+  let search_middle = search_supply
+else
+  let search_start = v(vgs_set)[search_found - 1]
+  let search_stop = v(vgs_set)[search_found]
 end
 destroy
-alter vgs_set dc = 0
-op
-if i(vs_source) < 0
-  echo "bias search: the net current into S stays negative with VGS at 0 V"
-  let search_failed = 1
-end
-destroy
-let search_low = 0
-let search_high = search_supply
-repeat 40
-  let search_middle = (search_low + search_high) / 2
-  alter vgs_set dc = search_middle
-  op
-  if i(vs_source) > 0
-    let search_low = search_middle
+if search_failed = 0
+  dc vgs_set $&search_start $&search_stop $&search_fine
+  let search_length = length(i(vs_source))
+  let search_index = 1
+  let search_found = -1
+  while search_index < search_length
+    if i(vs_source)[search_index] <= 0
+      let search_found = search_index
+      break
+    end
+    let search_index = search_index + 1
+  end
+  if search_found < 1
+    echo "bias search: the net current into S does not change sign in the fine sweep of VGS"
+    let search_failed = 1
+    let search_middle = search_start
   else
-    let search_high = search_middle
+    let search_low = i(vs_source)[search_found - 1]
+    let search_high = i(vs_source)[search_found]
+    let search_start = v(vgs_set)[search_found - 1]
+    let search_stop = v(vgs_set)[search_found]
+    let search_middle = search_start - search_low * (search_stop - search_start) / (search_high - search_low)
   end
   destroy
 end

@@ -17,3 +17,13 @@ At ss_cold the VGS servo rang through the whole search (156 nA, 55 nA, -97 nA in
 ### Residual at 125 C
 
 At 125 C the residual stays near -25 pA at every corner (frame, tz and leak, schematic). The active bolometer's self-heating drifts its current through each line, and the servos trail it. The drift is the same in every line, so it drops out of the difference between a dark line and a signal line.
+
+## DC search of the loop and noise benches
+
+The loop and noise benches are DC and AC runs, so they take their pins from benches/parts/bias_search.sp in place of the servos. It first bisected each pin over 40 separate operating points in the reset state.
+
+### Unconverged step at tt and 0 C
+
+The noise bench at tt and 0 C stopped with no figure (`signoff sim signoff/throic.toml noise --corner tt --at temp=0`, drawn core extracted). The 21st step of the VGI bisection, at 0.2339476 V, failed dynamic and true gmin stepping, source stepping and the transient fallback. The same operating point alone converged in under a second, so the failure came from the run's history. Every operating point of the column needs gmin stepping and starts it afresh, so each of the 85 in the run was a new chance to fail. The loop bench at ss_cold also fell back to a transient operating point in its first step, which read the supply with every phase low and S floating.
+
+Each pin is now swept from 0 V to the supply in 5 mV steps and across the crossing step in 25 uV steps, and the crossing is interpolated. A sweep point starts from the point before it. The supply is read from the source's parameter, and the first operating point is in the reset state. The run now has five fresh operating points where it had 85. The noise bench at tt and 0 C gives 20,228 e- rms with VGI 0.23395 V and 0.16 pA left at S, in 10 s where it took 98 s. The loop bench at ss_cold gives the same margins as the bisection, 91.56 and 75.47 deg, with no transient fallback.

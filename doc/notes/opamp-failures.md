@@ -38,7 +38,7 @@ Generator cells without lower gate contacts (botc 0) left the p+ implant of the 
 
 ## Bias search at ss_cold
 
-The schematic loop run at ss_cold (`signoff sim signoff/throic.toml loop --corner ss_cold`) stopped with the bias search leaving -2,661 pA at S. Two of the operating points in the search failed gmin and source stepping, and the reference was left at PB 0.80 V and NB 0.145 V. The same deck with the first-cut op-amp also had one failed operating point, and other op-amp variants had two to eleven, so the search depends on every operating point converging from scratch. The extracted run at ss_cold completed. The bias search does not yet detect a failed operating point.
+The schematic loop run at ss_cold (`signoff sim signoff/throic.toml loop --corner ss_cold`) stopped with the bias search leaving -2,661 pA at S. Two of the operating points in the search failed gmin and source stepping, and the reference was left at PB 0.80 V and NB 0.145 V. The same deck with the first-cut op-amp also had one failed operating point, and other op-amp variants had two to eleven, so the search depends on every operating point converging from scratch. The extracted run at ss_cold completed. The bias search now sweeps its pins, where a sweep point starts from the one before it (Bias search, DC search of the loop and noise benches).
 
 ## Noise share
 
