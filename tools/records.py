@@ -676,8 +676,8 @@ def report(kept, rows):
     lines[6:6] = [f"The records were written from the work tree at {commit_words()}. Each record keeps a digest of "
                   "the design's sources and of its own bench's, and one made on other sources than the work tree's "
                   "is listed as a failure at the end.", ""]
-    lines += ["## Misses and failed runs", ""]
-    lines += [f"- {failure}" for failure in failures] or ["None."]
+    lines += ["## Missed limits and failed runs", ""]
+    lines += [f"- {failure}" for failure in failures] or ["None. A missed stretch goal stands only in its table."]
     return "\n".join(lines) + "\n", failures
 
 

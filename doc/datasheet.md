@@ -139,7 +139,7 @@ doc/transimpedance_temperature.png shows the model's transimpedance after the tr
 
 ![readout noise over temperature](noise_temperature.png)
 
-doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. The estimates lie between 18,900 and 22,500 e- rms, below the 30,000 e- rms limit. The stretch goal of 20,000 e- rms at 27 C is missed at every corner. The run at tt and 0 C failed in the noise bench's bias search (an operating point that did not converge) and has no figure.
+doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. The estimates lie between 18,900 and 22,500 e- rms, below the 30,000 e- rms limit. The stretch goal of 20,000 e- rms at 27 C is missed at every corner.
 
 ## Trim
 
@@ -187,7 +187,6 @@ The sequencer is shared by all columns of the macro. It goes through the kit's s
 
 The cell count and area are the flow's final report (finish__design__instance__count__stdcell and finish__design__instance__area__stdcell), read by the flow bench in the results table's run. The same run routed the block with no violation and met setup and hold at the slow and fast corners with a 5 % derate (Results).
 
-## Not yet run
+## Not yet built
 
-- The noise estimate at tt and 0 C, whose run failed in the bias search.
 - Layouts of the reference, the injection cell and the follower, and of the column as a whole, so the column's own area is not known.
