@@ -21,16 +21,17 @@ vgs_set vgs_set 0 {vgs_start}
 .control
 setplot const
 let search_supply = @vsupply[dc]
-let search_coarse = 5e-3
-let search_fine = 25e-6
 let search_failed = 0
 let search_index = 0
 let search_found = -1
 let search_length = 0
 let search_start = 0
 let search_stop = 0
-let search_middle = 0
+let search_step = 0
+let search_low = 0
+let search_high = 0
 let search_gate = 0
+let search_middle = 0
 
 * reset state
 alter vphase_rst dc = search_supply
@@ -40,30 +41,13 @@ alter vphase_intg dc = 0
 alter vphase_sh dc = search_supply
 
 * injection gate for 50 mV on the active bolometer
-dc vgi_set 0 $&search_supply $&search_coarse
-let search_length = length(v(bola))
-let search_index = 0
-let search_found = -1
-while search_index < search_length
-  if v(bola)[search_index] >= 0.05
-    let search_found = search_index
-    break
-  end
-  let search_index = search_index + 1
-end
-if search_found < 1
-  echo "bias search: the active bolometer does not cross 50 mV between VGI at 0 V and at the supply"
-  let search_failed = 1
-  let search_gate = search_supply
-else
-  let search_start = v(vgi_set)[search_found - 1]
-  let search_stop = v(vgi_set)[search_found]
-end
-destroy
-if search_failed = 0
-  dc vgi_set $&search_start $&search_stop $&search_fine
+let search_start = 0
+let search_stop = search_supply
+let search_step = 5e-3
+repeat 2
+  dc vgi_set $&search_start $&search_stop $&search_step
   let search_length = length(v(bola))
-  let search_index = 1
+  let search_index = 0
   let search_found = -1
   while search_index < search_length
     if v(bola)[search_index] >= 0.05
@@ -73,45 +57,31 @@ if search_failed = 0
     let search_index = search_index + 1
   end
   if search_found < 1
-    echo "bias search: the active bolometer does not cross 50 mV in the fine sweep of VGI"
+    echo "bias search: the active bolometer does not cross 50 mV with VGI from $&search_start to $&search_stop V"
     let search_failed = 1
-    let search_gate = search_start
-  else
-    let search_low = v(bola)[search_found - 1]
-    let search_high = v(bola)[search_found]
-    let search_start = v(vgi_set)[search_found - 1]
-    let search_stop = v(vgi_set)[search_found]
-    let search_gate = search_start + (0.05 - search_low) * (search_stop - search_start) / (search_high - search_low)
+    destroy
+    break
   end
+  let search_low = v(bola)[search_found - 1]
+  let search_high = v(bola)[search_found]
+  let search_start = v(vgi_set)[search_found - 1]
+  let search_stop = v(vgi_set)[search_found]
+  let search_step = 25e-6
   destroy
+end
+if search_failed = 0
+  let search_gate = search_start + (0.05 - search_low) * (search_stop - search_start) / (search_high - search_low)
 end
 alter vgi_set dc = search_gate
 
 * skimming gate for no net current into S, which falls as VGS rises
-dc vgs_set 0 $&search_supply $&search_coarse
-let search_length = length(i(vs_source))
-let search_index = 0
-let search_found = -1
-while search_index < search_length
-  if i(vs_source)[search_index] <= 0
-    let search_found = search_index
-    break
-  end
-  let search_index = search_index + 1
-end
-if search_found < 1
-  echo "bias search: the net current into S does not change sign between VGS at 0 V and at the supply"
-  let search_failed = 1
-  let search_middle = search_supply
-else
-  let search_start = v(vgs_set)[search_found - 1]
-  let search_stop = v(vgs_set)[search_found]
-end
-destroy
-if search_failed = 0
-  dc vgs_set $&search_start $&search_stop $&search_fine
+let search_start = 0
+let search_stop = search_supply
+let search_step = 5e-3
+repeat 2
+  dc vgs_set $&search_start $&search_stop $&search_step
   let search_length = length(i(vs_source))
-  let search_index = 1
+  let search_index = 0
   let search_found = -1
   while search_index < search_length
     if i(vs_source)[search_index] <= 0
@@ -121,17 +91,20 @@ if search_failed = 0
     let search_index = search_index + 1
   end
   if search_found < 1
-    echo "bias search: the net current into S does not change sign in the fine sweep of VGS"
+    echo "bias search: the net current into S does not change sign with VGS from $&search_start to $&search_stop V"
     let search_failed = 1
-    let search_middle = search_start
-  else
-    let search_low = i(vs_source)[search_found - 1]
-    let search_high = i(vs_source)[search_found]
-    let search_start = v(vgs_set)[search_found - 1]
-    let search_stop = v(vgs_set)[search_found]
-    let search_middle = search_start - search_low * (search_stop - search_start) / (search_high - search_low)
+    destroy
+    break
   end
+  let search_low = i(vs_source)[search_found - 1]
+  let search_high = i(vs_source)[search_found]
+  let search_start = v(vgs_set)[search_found - 1]
+  let search_stop = v(vgs_set)[search_found]
+  let search_step = 25e-6
   destroy
+end
+if search_failed = 0
+  let search_middle = search_start - search_low * (search_stop - search_start) / (search_high - search_low)
 end
 alter vgs_set dc = search_middle
 
