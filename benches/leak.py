@@ -33,7 +33,7 @@ SOURCES = [
     "vstatic_low static_low 0 0",
     "rstatic_low static_low low 1k",
     "rstatic_high vdd high 1k",
-    "xstatic vdd 0 vs vref vrst vgi vgs bola_static bols_static cal_static low high low high high"
+    "xstatic vdd 0 vdet vs vref vrst vgi vgs bola_static bols_static cal_static low high low high high"
     " trim4 trim3 trim2 trim1 trim0 aout_static throic_column",
     "cstatic_adc aout_static 0 0.5p",
     "cstatic_pada bola_static 0 1p",

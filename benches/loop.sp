@@ -24,7 +24,7 @@ rphase_intg intg_source intg 1k
 rphase_sh sh_source sh 1k
 
 * column with X split into its clamp side and the op-amp's input
-xcol vdd 0 vs vref vrst vgi vgs bola bols cal rst rstd clamp intg sh trim4 trim3 trim2 trim1 trim0 aout s p x inn out pb nb throic_core
+xcol vdd 0 vdet vs vref vrst vgi vgs bola bols cal rst rstd clamp intg sh trim4 trim3 trim2 trim1 trim0 aout s p x inn out pb nb throic_core
 cadc aout 0 0.5p
 
 * series voltage into the op-amp's input and shunt current into the clamp side, one at a time

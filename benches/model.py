@@ -70,7 +70,7 @@ rphase_clamp clamp_source clamp 1k
 rphase_intg intg_source intg 1k
 rphase_sh sh_source sh 1k
 
-xcol vdd 0 vs vref vrst vgi vgs bola bols cal rst rstd clamp intg sh trim4 trim3 trim2 trim1 trim0 aout s p x inn out pb nb throic_core
+xcol vdd 0 vdet vs vref vrst vgi vgs bola bols cal rst rstd clamp intg sh trim4 trim3 trim2 trim1 trim0 aout s p x inn out pb nb throic_core
 cadc aout 0 0.5p
 
 * series voltage into the op-amp's input, and probe currents drawn out of S and X

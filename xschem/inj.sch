@@ -14,9 +14,8 @@ C {ipin.sym} 80 -100 0 0 {name=p7 lab=PB}
 C {ipin.sym} 80 -270 0 0 {name=p8 lab=NB}
 C {iopin.sym} 80 -640 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 80 400 0 1 {name=p10 lab=VSS}
-N 80 -640 880 -640 {lab=VDD}
-N 880 -640 920 -640 {lab=VDD}
-N 920 -640 960 -640 {lab=VDD}
+C {iopin.sym} 80 -720 0 1 {name=p11 lab=VDET}
+N 80 -640 160 -640 {lab=VDD}
 N 80 400 880 400 {lab=VSS}
 N 880 400 940 400 {lab=VSS}
 N 940 400 960 400 {lab=VSS}
@@ -40,9 +39,11 @@ C {lab_pin.sym} 680 -340 0 0 {name=l1 sig_type=std_logic lab=BOLS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -410 0 0 {name=MSB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-N 880 -440 880 -640 {lab=VDD}
-N 880 -410 920 -410 {lab=VDD}
-N 920 -410 920 -640 {lab=VDD}
+N 880 -440 880 -480 {lab=VDET}
+N 880 -480 920 -480 {lab=VDET}
+N 880 -410 920 -410 {lab=VDET}
+N 920 -410 920 -480 {lab=VDET}
+C {lab_pin.sym} 920 -480 0 1 {name=l12 sig_type=std_logic lab=VDET}
 N 880 -380 880 -340 {lab=msc_gate}
 N 880 -340 880 -300 {lab=msc_gate}
 N 880 -340 760 -340 {lab=msc_gate}
@@ -123,7 +124,7 @@ T {calibration} 220 -80 0 0 0.3 0.3 {}
 T {40 um2 against the leakage and 1/f noise budgets} 200 -530 0 0 0.2 0.2 {}
 T {MS and MSC share one n-well tied to BOLS,\nso no well at VDD touches S} 440 -400 0 0 0.2 0.2 {}
 T {narrow drain on S, its junction in the BOLS well\nlimits the output resistance at 125 C} 440 -330 0 0 0.2 0.2 {}
-T {0.5 um2 of gate on the island, source-gate\nvoltage 0.27 to 0.44 V over the corners} 980 -430 0 0 0.2 0.2 {}
+T {source and well on VDET, which carries no bolometer current,\nso VDD does not reach S through MS's drain} 980 -430 0 0 0.2 0.2 {}
 T {about 0.2 uA at tt from NB} 980 -290 0 0 0.2 0.2 {}
 T {estimated wire load of S} 990 -120 0 0 0.2 0.2 {}
 T {little capacitance and leakage on S} 220 30 0 0 0.2 0.2 {}

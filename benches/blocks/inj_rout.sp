@@ -16,7 +16,7 @@ VGI vgi 0 0.25
 VGS vgs 0 0.8
 ICAL cal 0 0
 RCAL cal 0 1T
-XINJ s bola bols vgi vgs cal pb nb vdd_inj 0 inj
+XINJ s bola bols vgi vgs cal pb nb vdd_inj 0 vdet inj
 
 * bolometer stand-ins, 100 kOhm at 27 C and -2 %/K, disconnected through ROA and ROB
 VA bola active 0

@@ -30,6 +30,7 @@ Port names are those of the subcircuit throic_column in spice/throic_column.sp, 
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | column supply |
 | VSS | supply | 0 V | ground |
+| VDET | supply | VDD | detector supply, the blind bolometer's far end and the skimming booster's source, carries no column current but the booster's |
 | VS | bias input | 0.60 V | reset level of the summing node S |
 | VREF | bias input | 0.40 V | op-amp reference, level of X |
 | VRST | bias input | 0.18 V | start level of OUT, held on the bottom plate P through reset |
