@@ -1,3 +1,5 @@
+"""Input leakage from the dark and signal ramps, compared in pA.
+"""
 import pytest
 
 from throic import MeasurementError
@@ -13,13 +15,13 @@ def ramp(current, start=0.18, points=51):
 
 def test_leakage_out_of_the_summing_node_is_positive():
     leakage, capacitance = input_leakage(ramp(15e-12), ramp(1e-9 + 15e-12), 1e-9)
-    assert leakage == pytest.approx(15e-12)
-    assert capacitance == pytest.approx(CINT)
+    assert leakage * 1e12 == pytest.approx(15)
+    assert capacitance * 1e12 == pytest.approx(1.3)
 
 
 def test_leakage_into_the_summing_node_is_negative():
     leakage, _ = input_leakage(ramp(-45e-12), ramp(1e-9 - 45e-12), 1e-9)
-    assert leakage == pytest.approx(-45e-12)
+    assert leakage * 1e12 == pytest.approx(-45)
 
 
 def test_command_prints_magnitude_and_sign(tmp_path, capsys):

@@ -1,3 +1,8 @@
+"""Block-figure extraction and the real-number model.
+
+Capacitances are compared in fF and currents in pA. Mutations tried on throic/model.py, each failing a test
+here: the base capacitance scaled by 1.05 in capacitance(), the X-side leakage counted twice.
+"""
 import math
 import pathlib
 
@@ -8,6 +13,8 @@ from throic.model import (PARAMETERS, Figure, bank_figures, capacitance, extract
                           run_model, start_figures, static_figures, to_json, worst_error_pct)
 
 CASES = pathlib.Path(__file__).parent / "cases"
+FEMTO = 1e15
+PICO = 1e12
 
 
 def case(name):
@@ -29,11 +36,11 @@ def ideal(**changes):
 
 def test_bank_weights_are_the_single_bit_codes_less_the_base():
     figures = bank_figures(case("model_bank.log"))
-    assert figures["cint_base_f"].value == pytest.approx(1.092e-12)
-    weights = [figures[f"cint_bit{bit}_f"].value for bit in range(5)]
-    assert weights == pytest.approx([13e-15, 26e-15, 52e-15, 104e-15, 208e-15])
-    assert capacitance(figures, 16) == pytest.approx(1.300e-12)
-    assert capacitance(figures, 5) == pytest.approx(1.092e-12 + 13e-15 + 52e-15)
+    assert figures["cint_base_f"].value * FEMTO == pytest.approx(1092)
+    weights = [figures[f"cint_bit{bit}_f"].value * FEMTO for bit in range(5)]
+    assert weights == pytest.approx([13, 26, 52, 104, 208])
+    assert capacitance(figures, 16) * FEMTO == pytest.approx(1300)
+    assert capacitance(figures, 5) * FEMTO == pytest.approx(1092 + 13 + 52)
     assert figures["cint_bit4_f"].run == "bank"
 
 
@@ -58,9 +65,9 @@ def test_static_figures_take_gain_feedback_resistance_and_leakage():
     assert figures["rout_s_ohm"].value == pytest.approx(1e9)
     assert checks["x_factor"] == pytest.approx(2.3, rel=1e-5)
     # 3 pA into VS in reset, 2 pA pulled into S while integrating, 1 pA lost at X counted 2.3 times
-    assert checks["leak_s_a"] == pytest.approx(5e-12)
-    assert checks["static_leakage_a"] == pytest.approx(7.3e-12)
-    assert checks["column_cint_f"] == pytest.approx(1.3e-12, rel=1e-4)
+    assert checks["leak_s_a"] * PICO == pytest.approx(5)
+    assert checks["static_leakage_a"] * PICO == pytest.approx(7.3)
+    assert checks["column_cint_f"] * FEMTO == pytest.approx(1300, rel=1e-4)
 
 
 def test_static_fails_when_raising_s_draws_less():
@@ -118,9 +125,9 @@ def test_column_probe_is_a_check_and_the_bank_stays():
     runs = logs()
     runs["static"] = case("model_static_column.log")
     figures, checks = extract(runs)
-    assert checks["bank_cint_f"] == pytest.approx(1.300e-12)
-    assert checks["column_cint_f"] == pytest.approx(1.306e-12, rel=1e-6)
-    assert capacitance(figures, 16) == pytest.approx(1.300e-12)
+    assert checks["bank_cint_f"] * FEMTO == pytest.approx(1300)
+    assert checks["column_cint_f"] * FEMTO == pytest.approx(1306, rel=1e-6)
+    assert capacitance(figures, 16) * FEMTO == pytest.approx(1300)
     assert figures["cint_base_f"].run == "bank"
 
 

@@ -1,3 +1,8 @@
+"""Readout noise from an output spectrum.
+
+Mutations tried on throic/noise.py, each failing a test here: the weight above 400 periods of the window
+doubled, the window weight below it doubled.
+"""
 import math
 
 import numpy
@@ -111,6 +116,15 @@ def test_bad_spectrum_fails(mangle):
         density[3] = float("nan")
     with pytest.raises(MeasurementError):
         readout_electrons(frequency, density, CINT, 27)
+
+
+def test_flat_output_spectrum_reads_twice_its_power_over_the_band():
+    # far above 1 / window the difference of two samples doubles a white output's power
+    frequency = numpy.logspace(0, 8, 161)
+    density = numpy.full(len(frequency), 1e-7)
+    total, _ = readout_electrons(frequency, density, CINT, 27)
+    expected = CINT * math.sqrt(2 * 1e-14 * (frequency[-1] - frequency[0])) / ELECTRON
+    assert total == pytest.approx(expected, rel=0.01)
 
 
 def test_command_reads_a_spectrum(tmp_path, capsys):

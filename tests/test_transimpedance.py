@@ -1,3 +1,7 @@
+"""Transimpedance bench figures, delivered current and dark reference.
+
+Currents are compared in nA and capacitances in pF.
+"""
 import pytest
 
 from throic import MeasurementError
@@ -17,7 +21,10 @@ pad1 = 2E-12
 
 def test_figures_are_read_from_the_log():
     found = figures(LOG, ["held1", "sink1", "pad1"])
-    assert found == {"held1": pytest.approx(0.4860604), "sink1": pytest.approx(2e-9), "pad1": pytest.approx(2e-12)}
+    assert found["held1"] == pytest.approx(0.4860604)
+    assert found["sink1"] * 1e9 == pytest.approx(2)
+    assert found["pad1"] * 1e12 == pytest.approx(2)
+    assert set(found) == {"held1", "sink1", "pad1"}
 
 
 def test_missing_figure_is_named():
@@ -40,16 +47,16 @@ def test_failed_measure_and_shim_errors_are_caught():
 def test_pad_charge_is_taken_from_the_sink():
     # trim line at tt after a 2 to 6 nA step: CAL falls by 10.5 mV over the 50 us window
     current = delivered_current(6e-9, 0.1100855, 0.09957545, 79.02558e-6, 129.0256e-6, 2e-12)
-    assert current == pytest.approx(5.5796e-9, rel=1e-4)
+    assert current * 1e9 == pytest.approx(5.5796, rel=1e-4)
 
 
 def test_rising_pad_adds_to_the_sink():
     current = delivered_current(2e-9, 0.10, 0.11, 0, 50e-6, 2e-12)
-    assert current == pytest.approx(2.4e-9)
+    assert current * 1e9 == pytest.approx(2.4)
 
 
 def test_settled_pad_gives_the_sink_current():
-    assert delivered_current(2e-9, 0.12928, 0.12928, 15e-6, 65e-6, 2e-12) == pytest.approx(2e-9)
+    assert delivered_current(2e-9, 0.12928, 0.12928, 15e-6, 65e-6, 2e-12) * 1e9 == pytest.approx(2)
 
 
 @pytest.mark.parametrize("start, end", [(65e-6, 15e-6), (15e-6, 15e-6)])

@@ -1,3 +1,8 @@
+"""Trim code, bank capacitance and slope fit.
+
+Mutations tried on throic/trim.py, each failing a test here: every bit weight doubled in bank_from_netlist,
+m= ignored, the area term of drawn_capacitance doubled.
+"""
 import pathlib
 
 import pytest
@@ -6,6 +11,7 @@ from throic import MeasurementError
 from throic.trim import TrimRangeError, bank_from_netlist, code_table, drawn_capacitance, main, pick_code
 
 CASES = pathlib.Path(__file__).parent / "cases"
+FEMTO = 1e15
 LINEAR = [1.092e-12 + 13e-15 * code for code in range(32)]
 
 
@@ -68,16 +74,23 @@ def test_code_comes_from_the_table_not_a_straight_line():
 
 
 def test_drawn_capacitance_includes_the_perimeter():
-    assert drawn_capacitance(10, 10) == pytest.approx(151.6e-15)
+    assert drawn_capacitance(10, 10) * FEMTO == pytest.approx(151.6)
+    assert drawn_capacitance(20, 5) * FEMTO == pytest.approx(152)
 
 
 def test_bank_sums_the_units_of_each_bit():
-    table = bank_from_netlist(CASES / "cbank.spice")
-    base = drawn_capacitance(20, 20)
-    unit = drawn_capacitance(2, 2)
+    table = [farads * FEMTO for farads in bank_from_netlist(CASES / "cbank.spice")]
+    base = 1.5 * 20 * 20 + 0.04 * 80
+    unit = 1.5 * 2 * 2 + 0.04 * 8
     assert table[0] == pytest.approx(base)
     assert [table[1 << bit] - base for bit in range(5)] == pytest.approx([unit * 2 ** bit for bit in range(5)])
     assert table[31] == pytest.approx(base + 31 * unit)
+
+
+def test_bank_counts_the_copies_of_a_unit():
+    repeated = bank_from_netlist(CASES / "cbank.spice")
+    multiplied = bank_from_netlist(CASES / "cbank_multiplied.spice")
+    assert [farads * FEMTO for farads in multiplied] == pytest.approx([farads * FEMTO for farads in repeated])
 
 
 def test_bank_missing_a_bit_fails():
