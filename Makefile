@@ -14,9 +14,14 @@ all: netlists pair sequencer layout
 
 netlists: $(NETLISTS)
 
+# every view is built on the kit, so a missing one stops the build at once with its path
+.PHONY: kit
+kit:
+	@test -d $(KIT)/libs.tech || { echo "make: no ihp-sg13g2 kit at $(KIT) (set PDK_ROOT)" >&2; exit 1; }
+
 # xschem needs its user folder, and one-second bursts of runs fail without the memory undo.
 # It returns 0 and writes a device with no nodes where a symbol is missing, so its log decides.
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x -l $(CURDIR)/$(@D)/$*.log --rcfile $(XSCHEMRC) \
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< >/dev/null </dev/null
@@ -35,7 +40,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
 # Magic waits on its input after an error, so it reads /dev/null and its log decides
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl | kit
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1
 	@if grep -E '^Error|error while|invalid command' $(@D)/$*.log; then rm -f $@; exit 1; fi
@@ -49,7 +54,7 @@ test:
 # plot what the run wrote, then keep signoff's own exit status
 sim: all
 	signoff sim signoff/throic.toml frame --corner tt --out build/sim; status=$$?; \
-	$(PYTHON) tools/plot_frame.py build/sim/spec/frame/tt/frame_wave.txt build/frame.png; \
+	$(PYTHON) tools/plot_frame.py build/sim/spec/frame/tt/frame_wave.txt doc/frame_tt.png; \
 	exit $$status
 
 # block benches at every corner, and their table

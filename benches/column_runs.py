@@ -13,24 +13,33 @@ from throic.transimpedance import failures, figures
 
 LEAVES = ["ref", "inj", "opamp", "cbank", "cclamp", "switches", "shf"]
 
-SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_reset"]
-SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(vs)", "i(vs_source)", "i(vcal)"]
+SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_null"]
+SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(xcol.out)", "v(vs)",
+                "i(vs_source)", "i(vcal)"]
 
 
-def search_control(settle):
-    """Control lines that print the pins and the pair at the end of a search window."""
+def search_control(line):
+    """Control lines that print the pins, the pair and the dark current left at S at the end of a line's null.
+
+    The dark current is read from the slope of the charge on Cint (OUT less S) over the last 4 us of the null
+    window, less the calibration sink, as the servo reads it.
+    """
     lines = [
-        "* pins and pair at the end of the search window",
-        f"let settle = {settle}",
+        "* pins, pair and dark current at the end of the null window",
+        f"let settle = first + {line} * line + null_to",
+        "let slope_from = settle - 4u",
         "let blind = v(vdet) - v(bols)",
-        "let pair_current = i(vs_source) + i(vcal)",
         "let s_error = v(xcol.s) - v(vs)",
         "meas tran vgi_pin find v(vgi) at=$&settle",
         "meas tran vgs_pin find v(vgs) at=$&settle",
         "meas tran active_drop find v(bola) at=$&settle",
         "meas tran blind_drop find blind at=$&settle",
-        "meas tran residual find pair_current at=$&settle",
-        "meas tran s_reset find s_error at=$&settle",
+        "let charge_level = v(xcol.out) - v(xcol.s)",
+        "meas tran null_out_early find charge_level at=$&slope_from",
+        "meas tran null_out_late find charge_level at=$&settle",
+        "meas tran null_cal avg i(vcal) from=$&slope_from to=$&settle",
+        "let residual = null_cal - cint_nominal * (null_out_late - null_out_early) / 4u",
+        "meas tran s_null find s_error at=$&settle",
         *(f"print {name}" for name in SEARCH_FIGURES),
     ]
     return "\n" + "\n".join(lines) + "\n"

@@ -31,7 +31,7 @@ cbench bench vs 20f
 
 .options method=gear reltol=1e-4
 .tran 20n {first + 9 * line + read + 1u} 0 20n
-.save v(aout) v(xcol.s) v(vs) v(bola) v(vdet) v(bols) v(vgi) v(vgs) i(vs_source) i(vbench)
+.save v(aout) v(xcol.s) v(xcol.out) v(vs) v(bola) v(vdet) v(bols) v(vgi) v(vgs) i(vs_source) i(vcal) i(vbench)
 
 .control
 run
@@ -44,7 +44,7 @@ echo "# reached_na held_v" > inl_table.txt
 let index = 0
 repeat 7
   let held_at = first + (index + 3) * line + read
-  let from = first + (index + 2) * line + 14u
+  let from = first + (index + 2) * line + start
   let to = first + (index + 3) * line
   meas tran held find v(aout) at=$&held_at
   meas tran reached avg i(vbench) from=$&from to=$&to
@@ -56,15 +56,28 @@ repeat 7
   let index = index + 1
 end
 
-* pair bias at the end of line 2's reset
-let reset2 = first + line + 13u
+* dark current into S in the 10 pA line, from the charge on Cint less what the bench source took
+let charge_level = v(xcol.out) - v(xcol.s)
+let dark_begin = first + 2 * line + dark_from
+let dark_end = first + 3 * line - 0.2u
+meas tran dark_charge_begin find charge_level at=$&dark_begin
+meas tran dark_charge_end find charge_level at=$&dark_end
+meas tran dark_bench avg i(vbench) from=$&dark_begin to=$&dark_end
+let dark_into_s_pa = 1e12 * (dark_bench - cint_nominal * (dark_charge_end - dark_charge_begin) / (dark_end - dark_begin))
+echo "dark_into_s_pa = $&dark_into_s_pa"
+
+* pair bias at the end of line 2's reset and the null left at the end of its search
+let reset2 = first + line + reset_read
+let null2 = first + line + null_to
+let slope2 = null2 - 4u
 let blind_drop = v(vdet) - v(bols)
-meas tran residual find i(vs_source) at=$&reset2
+meas tran null_charge_early find charge_level at=$&slope2
+meas tran null_charge_late find charge_level at=$&null2
 meas tran active_v find v(bola) at=$&reset2
 meas tran blind_v find blind_drop at=$&reset2
-meas tran vgi_held find v(vgi) at=$&reset2
-meas tran vgs_held find v(vgs) at=$&reset2
-let residual_pa = 1e12 * residual
+meas tran vgi_held find v(vgi) at=$&null2
+meas tran vgs_held find v(vgs) at=$&null2
+let residual_pa = -1e12 * cint_nominal * (null_charge_late - null_charge_early) / 4u
 let active_mv = 1000 * active_v
 let blind_mv = 1000 * blind_v
 echo "pair_residual_pa = $&residual_pa"
@@ -72,5 +85,11 @@ echo "active_bolometer_mv = $&active_mv"
 echo "blind_bolometer_mv = $&blind_mv"
 echo "vgi_v = $&vgi_held"
 echo "vgs_v = $&vgs_held"
+
+* the 10 pA line must not carry more dark current than its own signal twice over
+if abs(dark_into_s_pa) > 20
+  echo "inl: $&dark_into_s_pa pA of dark current in the 10 pA line, more than 20 pA"
+  quit 1
+end
 .endc
 .end

@@ -16,7 +16,7 @@ START_PINS = (0.4, 0.75)
 CONDITIONS = [".param vdet={vdd}"]
 
 # two search windows, lines 1 and 2, as the measured run has none of its own
-SEARCH_CONTROL = search_control("first + line + 12u")
+SEARCH_CONTROL = search_control(1)
 
 # The pair is gone from the operating point on, so the floating pads and the injection cell's islands start
 # at their own equilibrium with the searched pins. Disconnected inside a run, the pads held the charge of the
@@ -47,7 +47,7 @@ SOURCES = [
 LEAK_CONTROL = """
 * split of the dark leakage at the end of line 2, the open pads, and the current from the bench source in line 3
 let end1 = first + 2 * line - 1u
-let from2 = first + 2 * line + 14u
+let from2 = first + 2 * line + start
 let to2 = first + 3 * line
 meas tran s_side find i(vstatic_s) at=$&end1
 meas tran x_side find i(vstatic_x) at=$&end1
@@ -76,7 +76,7 @@ def main():
     environment("leak")
     try:
         text = deck("leakage bench, bias search with the pair connected", CONDITIONS, CODE, START_PINS,
-                    ["ical cal_source 0 0"], "{first + line + 12.2u}", SEARCH_SAVES, SEARCH_CONTROL,
+                    ["ical cal_source 0 0"], "{first + line + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL,
                     search_end="{first + 2 * line}")
         found = simulate("search", text, SEARCH_FIGURES, "leak")
         pins = found["vgi_pin"], found["vgs_pin"]

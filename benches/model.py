@@ -6,12 +6,13 @@ from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, enviro
                          search_control, simulate)
 from throic import MeasurementError
 from throic.inl import FULL_SCALE_V
-from throic.model import (BANK_CODES, FOLLOWER_LEVELS, START_NAMES, STATIC_NAMES, PARAMETERS, bank_names, extract,
-                          follower_names, run_model, to_json, worst_error_pct)
+from throic.model import (BANK_CODES, FOLLOWER_LEVELS, START_NAMES, STATIC_NAMES, PARAMETERS, bank_names, capacitance,
+                          extract, follower_names, run_model, to_json, worst_error_pct)
 from throic.transimpedance import bias_faults, out_faults, window_faults
 
 CODE = 16
 CURRENTS_A = [10e-12, 0.5e-9, 2e-9, 5e-9, 8e-9]
+FUNCTION_CURRENT_A = 8e-9
 LINES = range(2, 2 + len(CURRENTS_A))
 CONDITIONS = [".param vdet={vdd}"]
 BENCH_TOLERANCE = 0.005
@@ -163,11 +164,11 @@ echo "out_x_im = $&out_x_im"
 """
 
 PAIR_FIGURES = ["bias_vgi_v", "bias_vgs_v", "bias_active_v", "bias_blind_v", "bias_residual_pa"]
-START_SETTLE = "{first + line + 14u + 44.5u}"
+START_SETTLE = "{first + line + start + 44.5u}"
 # at ss_cold the loop takes several microseconds to recover from the charge of CLAMP and INT
 START_CONTROL = """
 * line 2: OUT 10, 12 and 44 us into integration and during reset, and the pair's charge since CLAMP fell
-let pair_signal = i(vactive) + i(vdetector)
+let pair_signal = i(vactive) - i(vblind)
 meas tran pair_null find pair_signal at=$&settle
 meas tran start when v(clamp)=$&half fall=2
 let early = start + 10u
@@ -225,15 +226,29 @@ let tracking = hold - 10n
 """
 
 COLUMN_SAVES = [*SEARCH_SAVES, "v(aout)", "v(xcol.out)", "v(clamp)", "v(sh)", "i(vbench)", "@cbench[i]",
-                "i(vactive)", "i(vdetector)"]
+                "i(vactive)", "i(vblind)"]
 # The pair's own current at S, read at its two supplies, is referred to its value where the search nulled it.
 # The active bolometer's self-heating and the bias lines' response to the signal both reach S this way.
 COLUMN_SETUP = """
 let bench_signal = i(vbench) - @cbench[i]
-let pair_signal = i(vactive) + i(vdetector)
+let pair_signal = i(vactive) - i(vblind)
 meas tran pair_null find pair_signal at=$&settle
 print pair_null
+
+* charge on Cint through the first line's integration, for its dark current
+let dark_begin = first + line + dark_from
+let dark_end = first + 2 * line - 0.2u
+meas tran dark_charge_begin find charge_level at=$&dark_begin
+meas tran dark_charge_end find charge_level at=$&dark_end
+meas tran dark_bench avg i(vbench) from=$&dark_begin to=$&dark_end
+let dark_span = dark_end - dark_begin
+print dark_charge_begin
+print dark_charge_end
+print dark_bench
+print dark_span
 """
+DARK_FIGURES = ["dark_charge_begin", "dark_charge_end", "dark_bench", "dark_span"]
+DARK_LIMIT_A = 20e-12
 LINE_CONTROL = """
 * line {k}, from CLAMP falling to the hold
 meas tran start{k} when v(clamp)=$&half fall={k}
@@ -294,9 +309,9 @@ def search_and_start(pins):
     At 125 C a single search window left 1.5 nA at S from the starting pins, and the start level leaned on a
     correction of 8 mV for the pair's charge. The second window leaves tens of picoamperes.
     """
-    control = search_control("first + line + 12u") + START_CONTROL
+    control = search_control(1) + START_CONTROL
     text = deck("model bench, bias search and start level", CONDITIONS, CODE, pins, ["ical cal_source 0 0"],
-                START_SETTLE, [*SEARCH_SAVES, "v(xcol.out)", "v(clamp)", "i(vactive)", "i(vdetector)"], control,
+                START_SETTLE, [*SEARCH_SAVES, "v(xcol.out)", "v(clamp)", "i(vactive)", "i(vblind)"], control,
                 search_end="{first + 2 * line}")
     found = simulate("start", text, list(dict.fromkeys(SEARCH_FIGURES + START_NAMES)), "model")
     searched = found["vgi_pin"], found["vgs_pin"]
@@ -355,9 +370,9 @@ def figures_at_corner():
 
 def column(pins):
     """The five currents beside the nulled pair, one a line from line 2, with the servo searching in line 1."""
-    control = search_control("first + 12u") + COLUMN_SETUP
+    control = search_control(0) + COLUMN_SETUP
     control += "".join(LINE_CONTROL.format(k=k, next=k + 1) for k in LINES)
-    names = SEARCH_FIGURES + ["pair_null"] + [f"{figure}{k}" for k in LINES for figure in LINE_FIGURES]
+    names = SEARCH_FIGURES + ["pair_null", *DARK_FIGURES] + [f"{figure}{k}" for k in LINES for figure in LINE_FIGURES]
     text = deck("model bench, five currents beside the nulled pair", CONDITIONS, CODE, pins, sources(),
                 f"{{first + {LINES[-1]} * line + read + 1u}}", COLUMN_SAVES, control)
     found = simulate("column", text, names, "model")
@@ -369,6 +384,13 @@ def column(pins):
             faults.append(f"{1e9 * found[f'bench{k}']:.5g} nA reached S where {1e9 * current:.4g} nA was meant")
     check("column", faults)
     return found
+
+
+def dark_current(found, cint):
+    """Dark current into S in the first measured line, the 10 pA line: the charge that left Cint's S plate less
+    what the bench source took."""
+    rate = (found["dark_charge_end"] - found["dark_charge_begin"]) / found["dark_span"]
+    return found["dark_bench"] - cint * rate
 
 
 def reached(found, rout):
@@ -405,8 +427,14 @@ def main():
             found = column(pins)
             inputs = reached(found, figures["rout_s_ohm"].value)
             model = run_model(figures, inputs, CODE, folder / "icarus")
+            model_full_scale, model_dark = run_model(figures, [FUNCTION_CURRENT_A, 0.0], CODE,
+                                                     folder / "icarus_function")
             transistors = [found[f"held{k}"] for k in LINES]
             error = worst_error_pct(model, transistors)
+            dark = dark_current(found, capacitance(figures, CODE))
+            if abs(dark) > DARK_LIMIT_A:
+                raise MeasurementError(f"{1e12 * dark:.1f} pA of dark current in the 10 pA line, more than "
+                                       f"{1e12 * DARK_LIMIT_A:.0f} pA")
     except (MeasurementError, OSError) as error:
         sys.exit(f"model: {error}")
 
@@ -414,6 +442,8 @@ def main():
     if only_figures:
         return
     print(f"error_pct_fs = {error:.4g}")
+    print(f"signal_v = {model_full_scale - model_dark:.6g}")
+    print(f"dark_into_s_pa = {1e12 * dark:.4g}")
     for index, k in enumerate(LINES, 1):
         print(f"bench_na_{index} = {1e9 * found[f'bench{k}']:.6g}")
         print(f"pair_na_{index} = {1e9 * (found[f'pair{k}'] - found['pair_null']):.6g}")

@@ -24,7 +24,7 @@ SEARCH_RESIDUAL_A = 5e-9
 PARAMETERS = [f".param low={LOW_A} high={HIGH_A}"]
 STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
 
-SEARCH_CONTROL = search_control("first + 12u")
+SEARCH_CONTROL = search_control(0)
 
 LINE_CONTROL = """
 * line {k}, from CLAMP falling to the hold
@@ -77,7 +77,7 @@ def search(name, conditions):
     window. The run that starts from these pins searches again and is held to the 10 pA limit.
     """
     text = deck(f"transimpedance bench, bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START,
-                ["ical cal_source 0 0"], "{first + 12.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
+                ["ical cal_source 0 0"], "{first + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
     found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
     check(name, bias_faults(found["active_drop"], found["residual"], pins, pins, SEARCH_RESIDUAL_A))

@@ -68,3 +68,26 @@ def test_readme_table_names_each_rows_view_and_verdict(tmp_path):
     assert found["inl"][4:] == ["extracted core", "missed"]
     assert found["noise_stretch"][5] == "stretch, missed"
     assert found["model_agreement"][4] == "model and extracted core"
+
+
+def test_rows_carry_their_benchs_view_and_the_projects_own_rows_are_listed(tmp_path):
+    config = tmp_path / "throic.toml"
+    config.write_text('[[spec]]\nname = "model_function"\nfigure = "model.signal_v"\nmin = 0.252\nmax = 0.348\n'
+                      'unit = "V"\n')
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = datasheet_table(CASES / "records_values.csv", LIMITS, pending, "extracted core", config)
+    found = {line.split(" | ")[0].strip("| "): [cell.strip() for cell in line.strip("|").split("|")]
+             for line in text.splitlines()[2:]}
+    assert found["startup"][7] == ""
+    assert found["model_function"][1:3] == ["at least 0.252, at most 0.348", "V"]
+    readme = table(CASES / "records_values.csv", LIMITS, pending, "extracted core", config)
+    assert "| model_function |" in readme
+
+
+def test_views_of_the_startup_offset_and_model_rows():
+    from results_table import bench_view
+    assert bench_view({"name": "startup", "figure": "startup.iref_ratio"}, "extracted core") == "reference schematic alone"
+    assert bench_view({"name": "offset", "figure": "offset.held_v"}, "extracted core") == "extracted core with mismatch"
+    assert bench_view({"name": "model_function", "figure": "model.signal_v"}, "extracted core").startswith("model on")
+    assert bench_view({"name": "inl", "figure": "inl.inl_pct"}, "extracted core") == "extracted core"

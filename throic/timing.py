@@ -17,7 +17,7 @@ def line_timing(path=TIMING):
         if line.lower().startswith(".param"):
             for name, number, unit in re.findall(r"(\w+)\s*=\s*([0-9.]+(?:e-?\d+)?)([munp]?)\b", line):
                 values[name] = float(number) * UNIT[unit]
-    missing = [name for name in ("clock", "first", "line", "read") if name not in values]
+    missing = [name for name in ("clock", "first", "line", "read", "start", "window") if name not in values]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
     return values

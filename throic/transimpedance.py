@@ -2,6 +2,7 @@ import re
 
 from throic import MeasurementError
 from throic.series import checked
+from throic.timing import line_timing
 
 BIAS_V = 0.05
 BIAS_TOLERANCE_V = 0.5e-3
@@ -9,7 +10,7 @@ BIAS_TOLERANCE_V = 0.5e-3
 # microsecond and the servos trail it by about 20 pA
 RESIDUAL_LIMIT_A = 50e-12
 PIN_DRIFT_LIMIT_V = 1e-3
-WINDOW_S = 50e-6
+WINDOW_S = line_timing()["window"]
 WINDOW_TOLERANCE_S = 0.2e-6
 OUT_RANGE_V = (0.15, 0.55)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

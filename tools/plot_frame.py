@@ -22,7 +22,8 @@ def main():
     axes.plot(time, data[:, 1], label="OUT")
     axes.plot(time, data[:, 3], label="AOUT")
     timing = line_timing()
-    for line in range(1, 4):
+    lines = int((data[-1, 0] - timing["first"] - timing["read"]) / timing["line"])
+    for line in range(1, lines + 1):
         read = (timing["first"] + line * timing["line"] + timing["read"]) * 1e6
         held = numpy.interp(read, time, data[:, 3])
         axes.plot(read, held, "k.")
