@@ -75,7 +75,7 @@ echo "bench_current_na = $&bench_na"
 * dark current into S over line 3's integration, from the charge on Cint (OUT less S)
 let charge_level = v(xcol.out) - v(xcol.s)
 let dark_begin = first + 2 * line + dark_from
-let dark_end = first + 3 * line - 0.2u
+let dark_end = first + 2 * line + dark_to
 meas tran dark_charge_begin find charge_level at=$&dark_begin
 meas tran dark_charge_end find charge_level at=$&dark_end
 let dark_into_s_pa = -1e12 * cint_nominal * (dark_charge_end - dark_charge_begin) / (dark_end - dark_begin)

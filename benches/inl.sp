@@ -59,7 +59,7 @@ end
 * dark current into S in the 10 pA line, from the charge on Cint less what the bench source took
 let charge_level = v(xcol.out) - v(xcol.s)
 let dark_begin = first + 2 * line + dark_from
-let dark_end = first + 3 * line - 0.2u
+let dark_end = first + 2 * line + dark_to
 meas tran dark_charge_begin find charge_level at=$&dark_begin
 meas tran dark_charge_end find charge_level at=$&dark_end
 meas tran dark_bench avg i(vbench) from=$&dark_begin to=$&dark_end

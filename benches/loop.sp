@@ -79,7 +79,7 @@ foreach clamped 0 1
     op
     let out_level = v(out)
     let s_offset = (v(s) - v(vs)) * 1e3
-    let residual = i(vs_source) * 1e12
+    let residual = i(lpath_s) * 1e12
     echo "out_{$state}_code{$code}_v = $&out_level"
     echo "s_less_vs_{$state}_code{$code}_mv = $&s_offset"
     echo "s_current_{$state}_code{$code}_pa = $&residual"

@@ -237,7 +237,7 @@ print pair_null
 
 * charge on Cint through the first line's integration, for its dark current
 let dark_begin = first + line + dark_from
-let dark_end = first + 2 * line - 0.2u
+let dark_end = first + line + dark_to
 meas tran dark_charge_begin find charge_level at=$&dark_begin
 meas tran dark_charge_end find charge_level at=$&dark_end
 meas tran dark_bench avg i(vbench) from=$&dark_begin to=$&dark_end

@@ -11,11 +11,12 @@ vrow row 0 1
 vgi_set vgi_set 0 {vgi_start}
 vgs_set vgs_set 0 {vgs_start}
 
-* The search runs before the deck's own control block, in the reset state that it sets
-* through the deck's phase sources (vphase_rst and the like). Each pin is swept from 0 V to the
-* supply in 5 mV steps and then across the step that crosses its target in 25 uV steps, and the
-* crossing is interpolated: VGI for 50 mV on the active bolometer, then VGS for no net current
-* into S, read as the current that S returns to the VS pin.
+* The search runs before the deck's own control block, through the deck's phase sources (vphase_rst
+* and the like). Each pin is swept from 0 V to the supply in 5 mV steps and then across the step that
+* crosses its target in 25 uV steps, and the crossing is interpolated: VGI in the reset state for 50 mV
+* on the active bolometer, then VGS in the integrating state for no dark current into S, read in the
+* deck's bench-only path from S to VS (lpath_s). The VS pin would also carry the RST source and RSTD's
+* well, about 0.2 nA at ff_hot.
 * Each sweep point starts from the one before, while separate operating points start afresh,
 * and one of the 80 that a bisection took failed to converge at tt and 0 C.
 .control
@@ -74,17 +75,21 @@ if search_failed = 0
 end
 alter vgi_set dc = search_gate
 
-* skimming gate for no net current into S, which falls as VGS rises
+* skimming gate for no dark current into S while integrating, which falls as VGS rises
+alter vphase_rst dc = 0
+alter vphase_rstd dc = search_supply
+alter vphase_clamp dc = 0
+alter vphase_intg dc = search_supply
 let search_start = 0
 let search_stop = search_supply
 let search_step = 5e-3
 repeat 2
   dc vgs_set $&search_start $&search_stop $&search_step
-  let search_length = length(i(vs_source))
+  let search_length = length(i(lpath_s))
   let search_index = 0
   let search_found = -1
   while search_index < search_length
-    if i(vs_source)[search_index] <= 0
+    if i(lpath_s)[search_index] <= 0
       let search_found = search_index
       break
     end
@@ -96,8 +101,8 @@ repeat 2
     destroy
     break
   end
-  let search_low = i(vs_source)[search_found - 1]
-  let search_high = i(vs_source)[search_found]
+  let search_low = i(lpath_s)[search_found - 1]
+  let search_high = i(lpath_s)[search_found]
   let search_start = v(vgs_set)[search_found - 1]
   let search_stop = v(vgs_set)[search_found]
   let search_step = 25e-6
@@ -114,7 +119,7 @@ let search_vgi = v(vgi)
 let search_vgs = v(vgs)
 let search_active = v(bola)
 let search_blind = v(vdet) - v(bols)
-let search_residual = i(vs_source) * 1e12
+let search_residual = i(lpath_s) * 1e12
 echo "bias_vgi_v = $&search_vgi"
 echo "bias_vgs_v = $&search_vgs"
 echo "bias_active_v = $&search_active"
