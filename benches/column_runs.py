@@ -15,14 +15,14 @@ LEAVES = ["ref", "inj", "opamp", "cbank", "cclamp", "switches", "shf"]
 
 SEARCH_FIGURES = ["vgi_pin", "vgs_pin", "active_drop", "blind_drop", "residual", "s_null"]
 SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)", "v(xcol.out)", "v(vs)",
-                "i(vs_source)", "i(vcal)"]
+                "i(vs_source)", "i(vcal)", "i(vbench)"]
 
 
 def search_control(line):
     """Control lines that print the pins, the pair and the dark current left at S at the end of a line's null.
 
     The dark current is read from the slope of the charge on Cint (OUT less S) over the last 4 us of the null
-    window, less the calibration sink, as the servo reads it.
+    window, less the calibration sink and the bench source, as the servo reads it.
     """
     lines = [
         "* pins, pair and dark current at the end of the null window",
@@ -38,7 +38,8 @@ def search_control(line):
         "meas tran null_out_early find charge_level at=$&slope_from",
         "meas tran null_out_late find charge_level at=$&settle",
         "meas tran null_cal avg i(vcal) from=$&slope_from to=$&settle",
-        "let residual = null_cal - cint_nominal * (null_out_late - null_out_early) / 4u",
+        "meas tran null_bench avg i(vbench) from=$&slope_from to=$&settle",
+        "let residual = null_cal + null_bench - cint_nominal * (null_out_late - null_out_early) / 4u",
         "meas tran s_null find s_error at=$&settle",
         *(f"print {name}" for name in SEARCH_FIGURES),
     ]

@@ -4,7 +4,7 @@ import sys
 from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
                          search_control, simulate)
 from throic import MeasurementError
-from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults,
+from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults, pin_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, slope_mv_per_na
 
@@ -19,8 +19,6 @@ SETTLED_TOLERANCE = 0.005
 BENCH_TOLERANCE = 0.005
 DARK_LIMIT_A = 10e-12
 SEARCH_START = (0.4, 0.75)
-# the first search only gives the start pins; the read run searches again and is held to 50 pA
-SEARCH_RESIDUAL_A = 5e-9
 PARAMETERS = [f".param low={LOW_A} high={HIGH_A}"]
 STEP = "pwl(0 {low} {first + line + 1u} {low} {first + line + 1.1u} {high})"
 
@@ -71,30 +69,30 @@ BENCH_FIGURES = ["bench"]
 
 
 def search(name, conditions):
-    """Pins from line 1's search window, with no current at CAL so that the pair alone is nulled.
-
-    At 125 C the injection gate's loop is the slow one and leaves a few hundred picoamperes at the end of the
-    window. The run that starts from these pins searches again and is held to the 10 pA limit.
-    """
+    """Pins from line 1's reset and null windows, with no current at CAL or the bench source."""
     text = deck(f"transimpedance bench, bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START,
                 ["ical cal_source 0 0"], "{first + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
     found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
-    check(name, bias_faults(found["active_drop"], found["residual"], pins, pins, SEARCH_RESIDUAL_A))
+    check(name, bias_faults(found["active_drop"], found["residual"], pins, pins))
     return pins
 
 
 def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines):
-    """Line 1 at the low current with the search refining the pins, a later line at the high current with them held."""
+    """Line 1 at the low current, a later line at the high current, on the searched pins held from the start.
+
+    Line 1 carries signal, so the servos stay off: a null inside it would take part of the signal with the
+    dark current.
+    """
     control = SEARCH_CONTROL + setup
     control += "".join(LINE_CONTROL.format(k=k, next=k + 1) + per_line.format(k=k) for k in lines)
     names = SEARCH_FIGURES + figures_once
     names += [f"{figure}{k}" for k in lines for figure in LINE_FIGURES + per_line_figures]
     saves = [*SEARCH_SAVES, "v(aout)", "v(xcol.out)", "v(clamp)", "v(sh)", *saves]
     text = deck(f"transimpedance bench, {name}", conditions, code, pins, sources,
-                f"{{first + {lines[-1]} * line + read + 1u}}", saves, control, PARAMETERS)
+                f"{{first + {lines[-1]} * line + read + 1u}}", saves, control, PARAMETERS, search_end="{first}")
     found = simulate(name, text, names, "tz")
-    faults = bias_faults(found["active_drop"], found["residual"], (found["vgi_pin"], found["vgs_pin"]), pins)
+    faults = pin_faults(found["active_drop"], (found["vgi_pin"], found["vgs_pin"]), pins)
     faults += out_faults([found[f"out_end{k}"] for k in lines])
     for k in lines:
         faults += window_faults(found[f"start{k}"], found[f"end{k}"])

@@ -5,7 +5,7 @@ Currents are compared in nA and capacitances in pF.
 import pytest
 
 from throic import MeasurementError
-from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, failures, figures, out_faults,
+from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, failures, figures, out_faults, pin_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
 from throic.trim import slope_mv_per_na
 
@@ -89,8 +89,8 @@ def test_settled_search_has_no_fault():
     assert bias_faults(0.05, -22.9e-12, (0.27702, 0.60865), (0.27703, 0.60863)) == []
 
 
-@pytest.mark.parametrize("active, residual, word", [(0.0512, 0, "active bolometer"), (0.05, 268e-12, "pair current"),
-                                                    (0.05, -268e-12, "pair current")])
+@pytest.mark.parametrize("active, residual, word", [(0.0512, 0, "active bolometer"), (0.05, 268e-12, "dark current"),
+                                                    (0.05, -268e-12, "dark current")])
 def test_unsettled_search_is_reported(active, residual, word):
     faults = bias_faults(active, residual, (0.27702, 0.60865), (0.27702, 0.60865))
     assert len(faults) == 1 and word in faults[0]
@@ -104,6 +104,12 @@ def test_looser_residual_limit_for_a_first_search():
 def test_pins_that_move_far_from_the_search_are_reported(pins, searched):
     faults = bias_faults(0.05, 0, pins, searched)
     assert len(faults) == 1 and "2.00 mV" in faults[0]
+
+
+def test_pin_faults_leave_the_dark_current_out():
+    assert pin_faults(0.05, (0.27702, 0.60865), (0.27703, 0.60863)) == []
+    faults = pin_faults(0.0512, (0.2790, 0.6086), (0.2770, 0.6086))
+    assert len(faults) == 2 and "active bolometer" in faults[0] and "2.00 mV" in faults[1]
 
 
 def test_missing_pin_fails():

@@ -53,14 +53,22 @@ def window_faults(start, end):
 
 def bias_faults(active, residual, pins, searched, residual_limit=RESIDUAL_LIMIT_A):
     """Why the bias search cannot be trusted: its own end state, and how far the run moved the pins it was given."""
-    active, residual, residual_limit = checked([active, residual, residual_limit], "bias")
+    residual, residual_limit = checked([residual, residual_limit], "bias")
+    faults = pin_faults(active, pins, searched)
+    if abs(residual) > residual_limit:
+        faults.append(f"{1e12 * residual:.1f} pA of dark current is left at S")
+    return faults
+
+
+def pin_faults(active, pins, searched):
+    """The active bolometer's bias and how far a run moved the pins it was given, for a run whose lines carry
+    signal from the start, where no dark current can be read."""
+    active = checked([active], "bias")[0]
     pins = checked(pins, "pins", count=2)
     searched = checked(searched, "searched pins", count=2)
     faults = []
     if abs(active - BIAS_V) > BIAS_TOLERANCE_V:
         faults.append(f"the active bolometer sits at {1000 * active:.3f} mV, not 50 mV")
-    if abs(residual) > residual_limit:
-        faults.append(f"{1e12 * residual:.1f} pA of pair current is left at S")
     for name, pin, start in zip(("VGI", "VGS"), pins, searched):
         if abs(pin - start) > PIN_DRIFT_LIMIT_V:
             faults.append(f"{name} moved {1000 * (pin - start):.2f} mV from the search's {start:.4f} V")

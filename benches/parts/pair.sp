@@ -26,7 +26,8 @@ bnull_gate null_gate 0 v=v(search) * v(null_window)
 cgi_servo vgi_set 0 1p
 bgi_servo 0 vgi_set i=bounded(3e-6 * (0.05 - v(bola)) * v(gate), v(vgi_set), vdd)
 
-* no dark current into S while integrating, read from the charge on Cint (OUT less S) less the calibration sink
+* no dark current into S while integrating, read from the charge on Cint (OUT less S) less the calibration
+* sink and the bench source, which every deck with the pair has
 * Line 1's reset first nulls the current in the VS pin, which also carries the RST source and RSTD's well,
 * so that OUT stays in range for the null in the middle of the integration. That null sits there because
 * at 125 C the active bolometer heats through the line and its current ramps by about 1.6 nA.
@@ -37,7 +38,7 @@ bgi_servo 0 vgi_set i=bounded(3e-6 * (0.05 - v(bola)) * v(gate), v(vgi_set), vdd
 .param skim_gain={1.7 * 100k * exp(-0.02 * (temper - 27)) * 1p}
 cgs_servo vgs_set 0 1p
 bgs_coarse 0 vgs_set i=bounded(skim_gain / 0.5u * (i(vs_source) + i(vcal)) * v(coarse_gate), v(vgs_set), vdd)
-bgs_servo 0 vgs_set i=bounded(skim_gain / 1u * (i(vcal) - cint_nominal / 1p * i(vcharge)) * v(null_gate), v(vgs_set), vdd)
+bgs_servo 0 vgs_set i=bounded(skim_gain / 1u * (i(vcal) + i(vbench) - cint_nominal / 1p * i(vcharge)) * v(null_gate), v(vgs_set), vdd)
 
 * rate of the charge on Cint through a 1 pF copy, as a B-source's ddt() gave spikes of 100 nA at ff_hot
 echarge charge_copy 0 xcol.out xcol.s 1
