@@ -18,6 +18,11 @@ SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)"
                 "i(vs_source)", "i(vcal)", "i(vbench)"]
 
 
+# the bench source at S, idle, for runs that search alone: the servo reads it
+IDLE_SOURCES = ["ical cal_source 0 0", "vbench xcol.s bench 0", "ibench bench vs 0", "rbench bench vs 1g",
+                "cbench bench vs 20f"]
+
+
 def search_control(line):
     """Control lines that print the pins, the pair and the dark current left at S at the end of a line's null.
 

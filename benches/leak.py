@@ -2,7 +2,8 @@ import os
 import pathlib
 import sys
 
-from column_runs import SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, print_pair, search_control, simulate
+from column_runs import (IDLE_SOURCES, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, print_pair,
+                         search_control, simulate)
 from throic import MeasurementError
 from throic.leakage import input_leakage, report
 from throic.series import read_columns
@@ -76,7 +77,7 @@ def main():
     environment("leak")
     try:
         text = deck("leakage bench, bias search with the pair connected", CONDITIONS, CODE, START_PINS,
-                    ["ical cal_source 0 0"], "{first + line + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL,
+                    IDLE_SOURCES, "{first + line + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL,
                     search_end="{first + 2 * line}")
         found = simulate("search", text, SEARCH_FIGURES, "leak")
         pins = found["vgi_pin"], found["vgs_pin"]

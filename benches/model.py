@@ -2,8 +2,8 @@ import os
 import pathlib
 import sys
 
-from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
-                         search_control, simulate)
+from column_runs import (IDLE_SOURCES, ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes,
+                         print_pair, search_control, simulate)
 from throic import MeasurementError
 from throic.inl import FULL_SCALE_V
 from throic.model import (BANK_CODES, FOLLOWER_LEVELS, START_NAMES, STATIC_NAMES, PARAMETERS, bank_names, capacitance,

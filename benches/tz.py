@@ -1,8 +1,8 @@
 import os
 import sys
 
-from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
-                         search_control, simulate)
+from column_runs import (IDLE_SOURCES, ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes,
+                         print_pair, search_control, simulate)
 from throic import MeasurementError
 from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults, pin_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
@@ -71,7 +71,7 @@ BENCH_FIGURES = ["bench"]
 def search(name, conditions):
     """Pins from line 1's reset and null windows, with no current at CAL or the bench source."""
     text = deck(f"transimpedance bench, bias search, {name}", conditions, NOMINAL_CODE, SEARCH_START,
-                ["ical cal_source 0 0"], "{first + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
+                IDLE_SOURCES, "{first + null_to + 0.2u}", SEARCH_SAVES, SEARCH_CONTROL, PARAMETERS)
     found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
     check(name, bias_faults(found["active_drop"], found["residual"], pins, pins))
