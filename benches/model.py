@@ -310,7 +310,7 @@ def search_and_start(pins):
     correction of 8 mV for the pair's charge. The second window leaves tens of picoamperes.
     """
     control = search_control(1) + START_CONTROL
-    text = deck("model bench, bias search and start level", CONDITIONS, CODE, pins, ["ical cal_source 0 0"],
+    text = deck("model bench, bias search and start level", CONDITIONS, CODE, pins, IDLE_SOURCES,
                 START_SETTLE, [*SEARCH_SAVES, "v(xcol.out)", "v(clamp)", "i(vactive)", "i(vblind)"], control,
                 search_end="{first + 2 * line}")
     found = simulate("start", text, list(dict.fromkeys(SEARCH_FIGURES + START_NAMES)), "model")

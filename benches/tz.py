@@ -1,8 +1,8 @@
 import os
 import sys
 
-from column_runs import (IDLE_SOURCES, ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes,
-                         print_pair, search_control, simulate)
+from column_runs import (IDLE_BENCH, IDLE_SOURCES, ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment,
+                         leaf_includes, print_pair, search_control, simulate)
 from throic import MeasurementError
 from throic.transimpedance import (bias_faults, dark_referenced, delivered_current, out_faults, pin_faults,
                                    output_resistance_mohm, reach_faults, window_faults)
@@ -107,7 +107,7 @@ def trim():
     # The sink is on from the operating point, so CAL starts at its conducting level. After the step CAL
     # follows with a time constant of about 10 us, so line 2 is left to settle and line 3 is read. The
     # charge that the pad still gives up in line 3 is counted.
-    found = read_lines("trim", TRIM_CONDITIONS, NOMINAL_CODE, pins, [f"ical cal_source 0 {STEP}"], ["v(cal)"],
+    found = read_lines("trim", TRIM_CONDITIONS, NOMINAL_CODE, pins, [f"ical cal_source 0 {STEP}", *IDLE_BENCH], ["v(cal)"],
                        CALIBRATION_SETUP, CALIBRATION_CONTROL, ["pad"], CALIBRATION_FIGURES, TRIM_LINES)
     currents = [delivered_current(found[f"sink{k}"], found[f"pad_start{k}"], found[f"pad_end{k}"],
                                   found[f"start{k}"], found[f"end{k}"], found["pad"]) for k in TRIM_LINES]
