@@ -119,7 +119,7 @@ def print_pair(found):
     print(f"vgs_v = {found['vgs_pin']:.6g}")
     print(f"active_bolometer_mv = {1000 * found['active_drop']:.5g}")
     print(f"blind_bolometer_mv = {1000 * found['blind_drop']:.5g}")
-    print(f"pair_residual_pa = {1e12 * found['residual']:.4g}")
+    print(f"null_residual_pa = {1e12 * found['residual']:.4g}")
 
 
 def check(name, faults):

@@ -99,7 +99,7 @@ let residual_pa = -1e12 * cint_nominal * (null_out_late - null_out_early) / 4u
 let active_mv = 1000 * active_v
 let blind_mv = 1000 * blind_v
 let pair_mean_na = 1e9 * pair_mean
-echo "pair_residual_pa = $&residual_pa"
+echo "null_residual_pa = $&residual_pa"
 echo "active_bolometer_mv = $&active_mv"
 echo "blind_bolometer_mv = $&blind_mv"
 echo "vgi_v = $&vgi_held"

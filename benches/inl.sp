@@ -80,7 +80,7 @@ meas tran vgs_held find v(vgs) at=$&null2
 let residual_pa = -1e12 * cint_nominal * (null_charge_late - null_charge_early) / 4u
 let active_mv = 1000 * active_v
 let blind_mv = 1000 * blind_v
-echo "pair_residual_pa = $&residual_pa"
+echo "null_residual_pa = $&residual_pa"
 echo "active_bolometer_mv = $&active_mv"
 echo "blind_bolometer_mv = $&blind_mv"
 echo "vgi_v = $&vgi_held"

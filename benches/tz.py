@@ -75,7 +75,7 @@ def search(name, conditions):
     found = simulate(name, text, SEARCH_FIGURES, "tz")
     pins = found["vgi_pin"], found["vgs_pin"]
     check(name, bias_faults(found["active_drop"], found["residual"], pins, pins))
-    return pins
+    return pins, found["residual"]
 
 
 def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, figures_once, per_line_figures, lines):
@@ -102,7 +102,7 @@ def read_lines(name, conditions, code, pins, sources, saves, setup, per_line, fi
 
 def trim():
     """Code for 37.5 mV/nA from two calibration currents through CAL at 27 C and 1.2 V, read at code 16."""
-    pins = search("trim_search", TRIM_CONDITIONS)
+    pins, _ = search("trim_search", TRIM_CONDITIONS)
 
     # The sink is on from the operating point, so CAL starts at its conducting level. After the step CAL
     # follows with a time constant of about 10 us, so line 2 is left to settle and line 3 is read. The
@@ -172,7 +172,7 @@ def transimpedance(code):
     At 125 C the pair heats from line to line with its pins held, and the dark output moves by about 1 mV a
     line. A dark run of the same lines with the source at zero gives each line's reference.
     """
-    pins = search("search", ROW_CONDITIONS)
+    pins, residual = search("search", ROW_CONDITIONS)
     found = read_lines("measure", ROW_CONDITIONS, code, pins, bench_sources(STEP), ["i(vbench)", "@cbench[i]"],
                        BENCH_SETUP, BENCH_CONTROL, [], BENCH_FIGURES, ROW_LINES)
     currents = [found[f"bench{k}"] for k in ROW_LINES]
@@ -186,6 +186,8 @@ def transimpedance(code):
                             leaves="\n".join(leaf_includes(netlist)), root=ROOT, code=code,
                             vgi=f"{found['vgi_pin']:.6f}", vgs=f"{found['vgs_pin']:.6f}")
     found.update(simulate("rout", text, ROUT_FIGURES, "tz"))
+    # the read lines carry signal from the start, so the dark current left at S is the search run's
+    found["residual"] = residual
     return found, dark, currents
 
 
