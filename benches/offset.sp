@@ -10,6 +10,7 @@ throic offset bench, one dark line with the pair disconnected, trim code 16
 .include $ROOT/build/seq/sequencer.sp
 .include $ROOT/benches/parts/timing.sp
 .param code=16 vgi_start=0.22 vgs_start=0.79
+.csparam cint_nominal={1.092p + 13f * code}
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/open_pair.sp
@@ -22,7 +23,7 @@ vfollower_copy follower_copy 0 0.6
 * the first line already runs a whole reset and integration from the operating point
 .options method=gear reltol=1e-4
 .tran 20n {first + line + read + 1u} 0 20n
-.save v(aout) v(xcol.out) v(vgi) v(vgs) i(vfollower_copy)
+.save v(aout) v(xcol.out) v(xcol.s) v(vgi) v(vgs) i(vfollower_copy)
 
 .control
 run
@@ -36,5 +37,14 @@ meas tran vgi_pin find v(vgi) at=$&read1
 meas tran vgs_pin find v(vgs) at=$&read1
 echo "vgi_v = $&vgi_pin"
 echo "vgs_v = $&vgs_pin"
+
+* dark current into S with the pair open, from the charge on Cint
+let charge_level = v(xcol.out) - v(xcol.s)
+let dark_begin = first + dark_from
+let dark_end = first + dark_to
+meas tran dark_charge_begin find charge_level at=$&dark_begin
+meas tran dark_charge_end find charge_level at=$&dark_end
+let dark_into_s_pa = -1e12 * cint_nominal * (dark_charge_end - dark_charge_begin) / (dark_end - dark_begin)
+echo "dark_into_s_pa = $&dark_into_s_pa"
 .endc
 .end

@@ -26,7 +26,7 @@ cbench bench vs 20f
 
 .options method=gear reltol=1e-4
 .tran 20n {first + 5 * line + read + 1u} 0 20n
-.save v(aout) v(xcol.out)
+.save v(aout) v(xcol.out) v(xcol.s) i(vbench)
 
 .control
 run
@@ -44,5 +44,14 @@ echo "held_10na_before_v = $&before"
 echo "held_saturated_v = $&saturated"
 echo "held_10na_after_v = $&after"
 echo "memory_mv = $&memory_mv"
+
+* dark current left at S at the end of line 2's null
+let charge_level = v(xcol.out) - v(xcol.s)
+let null2 = first + line + null_to
+let slope2 = null2 - 4u
+meas tran null_charge_early find charge_level at=$&slope2
+meas tran null_charge_late find charge_level at=$&null2
+let residual_pa = -1e12 * cint_nominal * (null_charge_late - null_charge_early) / 4u
+echo "null_residual_pa = $&residual_pa"
 .endc
 .end
