@@ -2,18 +2,21 @@ load switches -silent
 
 # NMOS row under a routing channel and PMOS row above it, every device in its own guard ring,
 # the NMOS rings on VSS and the driver PMOS rings on VDD through rails along the channel
-set channel 5.2
+set channel 6.2
 set chain 0.6
 set track(intg_buf) 1.3
 set track(rst_buf) 1.8
-set track(clamp_buf) 2.3
-set track(prst_buf) 2.8
-set track(clamp_n) 3.3
-set track(rstd_buf) 3.8
-set track(intg_n) 4.3
+set track(empty_buf) 2.3
+set track(clamp_buf) 2.8
+set track(prst_buf) 3.3
+set track(clamp_n) 3.8
+set track(rstd_buf) 4.3
+set track(empty_n) 4.8
+set track(intg_n) 5.3
 set lower(OUT) -5.6
 set lower(P) -6.1
 set lower(clamp_mid) -6.6
+set lower(VS) -7.1
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
@@ -85,21 +88,28 @@ proc pmos_y {w} {expr {$::channel + $w / 2.0 + 0.59}}
 # rings 0.6 um apart, joined by the rails
 proc next_x {x previous l} {expr {$x + $previous + 0.6 + [half_width $l]}}
 
-# drivers in a row: name, NMOS w l, PMOS w l, drain to the right
+# Drivers in a row: name, NMOS w l, PMOS w l, drain to the right, and the sources that leave the
+# rings. A gate pair ending in "L" feeds its neighbour ending in "R" through a series source, and
+# only the "R" column joins its drains. EMPTYR and EMPTYI have L 0.5 so that a gate track can land
+# between their gate and their joined drains.
 set drivers {
-    INTGN 0.5 0.2 1 0.2 0
-    INTGB 0.5 0.2 1 0.2 1
-    PRST 0.5 0.2 1 0.2 0
-    CLAMPN 0.5 0.2 1 0.2 0
-    CLAMPB 0.5 4 1 0.2 1
-    RSTDN 0.5 0.2 1 0.2 0
-    RSTDB 0.5 0.2 1 0.2 1
-    RSTN 0.5 0.2 1 0.2 0
-    RSTB 0.5 0.2 1 0.2 1
+    INTGN 0.5 0.2 1 0.2 0 {}
+    INTGB 0.5 0.2 1 0.2 1 {}
+    PRSTL 0.5 0.2 1 0.2 1 {}
+    PRSTR 0.5 0.2 1 0.2 1 {p}
+    CLAMPN 0.5 0.2 1 0.2 0 {}
+    CLAMPB 0.5 4 1 0.2 1 {}
+    RSTDN 0.5 0.2 1 0.2 0 {}
+    RSTDB 0.5 0.2 1 0.2 1 {}
+    RSTN 0.5 0.2 1 0.2 0 {}
+    RSTB 0.5 0.2 1 0.2 1 {}
+    EMPTYL 0.5 0.2 1 0.2 1 {}
+    EMPTYR 0.5 0.5 1 0.5 1 {n}
+    EMPTYI 0.5 0.5 1 0.5 1 {}
 }
 set x [expr {-0.6}]
 set previous 0
-foreach {name wn ln wp lp flip} $drivers {
+foreach {name wn ln wp lp flip series} $drivers {
     set x [next_x $x $previous $ln]
     set previous [half_width $ln]
     set at($name) $x
@@ -112,9 +122,22 @@ foreach {name wn ln wp lp flip} $drivers {
     set ny [nmos_y $wn]
     set py [pmos_y $wp]
 
-    # sources to their rings
-    rect metal1 [expr {$x - $side * ($ln / 2.0 + 0.19)}] [expr {$ny - 0.095}] [expr {$x - $side * [half_width $ln]}] [expr {$ny + 0.095}]
-    rect metal1 [expr {$x - $side * ($lp / 2.0 + 0.19)}] [expr {$py - 0.095}] [expr {$x - $side * [half_width $lp]}] [expr {$py + 0.095}]
+    # sources to their rings, or a landing for a series source
+    set nsource($name) [expr {$x - $side * ($ln / 2.0 + 0.19)}]
+    set psource($name) [expr {$x - $side * ($lp / 2.0 + 0.19)}]
+    set nd($name) $ndrain
+    if {"n" in $series} {
+        contact $nsource($name) $ny -1
+        cut 2 $nsource($name) $ny
+    } else {
+        rect metal1 $nsource($name) [expr {$ny - 0.095}] [expr {$x - $side * [half_width $ln]}] [expr {$ny + 0.095}]
+    }
+    if {"p" in $series} {
+        contact $psource($name) $py 1
+        cut 2 $psource($name) $py
+    } else {
+        rect metal1 $psource($name) [expr {$py - 0.095}] [expr {$x - $side * [half_width $lp]}] [expr {$py + 0.095}]
+    }
 
     # gates joined on Metal2 across the channel
     contact $x -0.37
@@ -126,7 +149,10 @@ foreach {name wn ln wp lp flip} $drivers {
     contact $pdrain $py 1
     cut 2 $ndrain $ny
     cut 2 $pdrain $py
-    if {$ndrain == $pdrain} {
+    if {[string index $name end] eq "L"} {
+        set ny_row $ny
+        set py_row $py
+    } elseif {$ndrain == $pdrain} {
         wire metal3 $ndrain $ny $ndrain $py
     } else {
         wire metal3 $ndrain $ny $ndrain 1.0
@@ -137,7 +163,15 @@ foreach {name wn ln wp lp flip} $drivers {
 set last_driver $x
 set previous_driver $previous
 
-# each phase's first inverter into its second, and CLAMP's complement into PRST's inverter
+# NOR of CLAMP's complement and EMPTY: PMOS in series, NMOS drains joined
+wire metal3 $drain(PRSTL) $py_row $psource(PRSTR) $py_row
+wire metal3 $nd(PRSTL) $ny_row $nd(PRSTR) $ny_row
+
+# NAND of RST and RSTD: NMOS in series, PMOS drains joined
+wire metal3 $nd(EMPTYL) $ny_row $nsource(EMPTYR) $ny_row
+wire metal3 $drain(EMPTYL) $py_row $drain(EMPTYR) $py_row
+
+# each phase's first inverter into its second, and CLAMP's complement into the NOR
 proc chain {from targets} {
     global drain at chain
     foreach target $targets {
@@ -148,7 +182,7 @@ proc chain {from targets} {
     }
 }
 chain INTGN {INTGB}
-chain CLAMPN {PRST CLAMPB}
+chain CLAMPN {PRSTR CLAMPB}
 chain RSTDN {RSTDB}
 chain RSTN {RSTB}
 
@@ -156,6 +190,7 @@ chain RSTN {RSTB}
 set switches {
     MINTN 4 0.5
     MPRST 1 0.5
+    MEMPTY 1 0.5
     MCLM 0.5 0.5
     MCLO 2 0.5
     MCLX 0.5 0.25
@@ -172,14 +207,16 @@ foreach {name w l} $switches {
     device n $w $l $x $y($name) 0
     contact $x -0.37
 }
-foreach {name side stretch} {MINTN -1 0 MINTN 1 0 MPRST -1 0 MPRST 1 -1 MCLM -1 0 MCLM 1 -1 MCLO -1 0 MCLO 1 0 MCLX -1 -1 MCLX 1 0 MRST -1 -1 MRST 1 -1} {
+foreach {name side stretch} {MINTN -1 0 MINTN 1 0 MPRST -1 0 MPRST 1 -1 MEMPTY -1 0 MEMPTY 1 0 MCLM -1 0 MCLM 1 -1 MCLO -1 0 MCLO 1 0 MCLX -1 -1 MCLX 1 0 MRST -1 -1 MRST 1 -1} {
     contact [expr {$at($name) + $side * $pad($name)}] $y($name) $stretch
 }
 device p 8 0.5 $at(MINTN) [pmos_y 8] 0
 device p 0.5 1 $at(MRST) [pmos_y 0.5] 0
+device p 1 0.5 $at(MEMPTY) [pmos_y 1] 0
 set top [expr {$channel + 0.37}]
 contact $at(MINTN) $top
 contact $at(MRST) $top
+contact $at(MEMPTY) $top
 
 # gate tracks on Metal4 from the drivers' drains to the switch gates
 proc gate {x from to} {
@@ -197,6 +234,12 @@ proc track {net from to} {
 gate $at(MINTN) -0.37 intg_buf
 gate $at(MINTN) $top intg_n
 gate $at(MPRST) -0.37 prst_buf
+gate $at(MEMPTY) -0.37 empty_buf
+gate $at(MEMPTY) $top empty_n
+gate $at(PRSTL) -0.37 empty_buf
+gate $at(EMPTYL) -0.37 rstd_buf
+gate $at(EMPTYR) -0.37 rst_buf
+gate $at(EMPTYI) -0.37 empty_n
 gate $at(MCLM) -0.37 clamp_n
 gate $at(MCLO) -0.37 clamp_buf
 gate $at(MCLX) -0.37 clamp_buf
@@ -204,20 +247,25 @@ gate $at(MRST) -0.37 rst_buf
 gate $at(MRST) $top rstd_buf
 track intg_n $drain(INTGN) $at(MINTN)
 track intg_buf $drain(INTGB) $at(MINTN)
-track prst_buf $drain(PRST) $at(MPRST)
+track prst_buf $drain(PRSTR) $at(MPRST)
+track empty_n $drain(EMPTYR) $at(MEMPTY)
+track empty_buf $drain(EMPTYI) $at(MEMPTY)
+track empty_buf $drain(EMPTYI) $at(PRSTL)
 track clamp_n $drain(CLAMPN) $at(MCLM)
 track clamp_buf $drain(CLAMPB) $at(MCLX)
 track rstd_buf $drain(RSTDB) $at(MRST)
 track rst_buf $drain(RSTB) $at(MRST)
 
-# transmission gate: MINTP's drain and source straight down onto MINTN's
-set tgate [pmos_y 8]
-foreach side {-1 1} {
-    set tx [expr {$at(MINTN) + $side * $pad(MINTN)}]
-    contact $tx $tgate 1
-    cut 2 $tx $y(MINTN)
-    cut 2 $tx $tgate
-    wire metal3 $tx $y(MINTN) $tx $tgate
+# transmission gates: each PMOS's drain and source straight down onto its NMOS's
+foreach {name wp} {MINTN 8 MEMPTY 1} {
+    set tgate [pmos_y $wp]
+    foreach side {-1 1} {
+        set tx [expr {$at($name) + $side * $pad($name)}]
+        contact $tx $tgate 1
+        cut 2 $tx $y($name)
+        cut 2 $tx $tgate
+        wire metal3 $tx $y($name) $tx $tgate
+    }
 }
 
 # S kept short and on the side away from the gate tracks: MRST's drain straight up to MRSTD,
@@ -255,18 +303,22 @@ proc down {x y net} {
 down [expr {$at(MINTN) - $pad(MINTN)}] $y(MINTN) P
 down [expr {$at(MINTN) + $pad(MINTN)}] $y(MINTN) OUT
 down [expr {$at(MPRST) - $pad(MPRST)}] $y(MPRST) P
+down [expr {$at(MEMPTY) - $pad(MEMPTY)}] $y(MEMPTY) P
+down [expr {$at(MEMPTY) + $pad(MEMPTY)}] $y(MEMPTY) VS
+down $dx $y(MRST) VS
 down [expr {$at(MCLM) - $pad(MCLM)}] $y(MCLM) clamp_mid
 down [expr {$at(MCLO) - $pad(MCLO)}] $y(MCLO) clamp_mid
 down [expr {$at(MCLO) + $pad(MCLO)}] $y(MCLO) OUT
 down [expr {$at(MCLX) + $pad(MCLX)}] $y(MCLX) clamp_mid
 wire metal3 [expr {$at(MINTN) + $pad(MINTN)}] $lower(OUT) [expr {$at(MCLO) + $pad(MCLO)}] $lower(OUT)
-wire metal3 [expr {$at(MINTN) - $pad(MINTN)}] $lower(P) [expr {$at(MPRST) - $pad(MPRST)}] $lower(P)
+wire metal3 [expr {$at(MINTN) - $pad(MINTN)}] $lower(P) [expr {$at(MEMPTY) - $pad(MEMPTY)}] $lower(P)
+wire metal3 [expr {$at(MEMPTY) + $pad(MEMPTY)}] $lower(VS) $dx $lower(VS)
 wire metal3 [expr {$at(MCLM) - $pad(MCLM)}] $lower(clamp_mid) [expr {$at(MCLX) + $pad(MCLX)}] $lower(clamp_mid)
 
 # supply rails along the ring lines that face the channel
 set left [expr {$at(INTGN) - [half_width 0.2]}]
 rect metal1 $left -0.08 [expr {$at(MRST) + [half_width 1]}] 0.08
-rect metal1 $left [expr {$channel - 0.08}] [expr {$at(MINTN) + [half_width 0.5]}] [expr {$channel + 0.08}]
+rect metal1 $left [expr {$channel - 0.08}] [expr {$at(MEMPTY) + [half_width 0.5]}] [expr {$channel + 0.08}]
 
 # ports
 proc pad_port {name x y index} {

@@ -77,15 +77,6 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -40 1100 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -40 1300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 900 0 0 {name=l13 sig_type=std_logic lab=clamp_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 850 0 0 {name=MPIPRST l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 950 0 0 {name=MNIPRST l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 140 800 0 0 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 1000 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 2 1 {name=MRST l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -250,21 +241,6 @@ N -40 1300 40 1300 {lab=VSS}
 N 40 1300 60 1300 {lab=VSS}
 N 60 1300 240 1300 {lab=VSS}
 N 240 1300 260 1300 {lab=VSS}
-N 160 900 200 900 {lab=clamp_n}
-N 200 850 200 900 {lab=clamp_n}
-N 200 900 200 950 {lab=clamp_n}
-N 240 880 240 900 {lab=prst_buf}
-N 240 900 240 920 {lab=prst_buf}
-N 240 800 240 820 {lab=VDD}
-N 240 980 240 1000 {lab=VSS}
-N 240 850 260 850 {lab=VDD}
-N 260 800 260 850 {lab=VDD}
-N 240 950 260 950 {lab=VSS}
-N 260 950 260 1000 {lab=VSS}
-N 140 800 240 800 {lab=VDD}
-N 240 800 260 800 {lab=VDD}
-N 140 1000 240 1000 {lab=VSS}
-N 240 1000 260 1000 {lab=VSS}
 N 240 0 440 0 {lab=rst_buf}
 N 440 0 680 0 {lab=rst_buf}
 N 720 -60 720 -30 {lab=VS}
@@ -325,7 +301,6 @@ T {reset} 660 -200 0 0 0.3 0.3 {}
 T {clamp} 660 420 0 0 0.3 0.3 {}
 T {integrate} 660 1020 0 0 0.3 0.3 {}
 T {two inverters a phase give its complement and a buffered true drive,
-and PRST takes the complement of CLAMP so that it follows CLAMP
 NMOS 0.5 / 0.2 and PMOS 1 / 0.2: small load on the phase lines,
 PMOS twice the NMOS for even edges
 MNICLAMPB 0.5 / 4: a weak pull-down slows the clamp's opening edge
@@ -341,3 +316,98 @@ so that MCLX sees only the op-amp offset} 1040 600 0 0 0.2 0.2 {}
 T {MPRST 1 / 0.5: at most 2.6 kOhm, P settles in nanoseconds} 860 860 0 0 0.2 0.2 {}
 T {MINTN 4 / 0.5 and MINTP 8 / 0.5: a transmission gate,
 since OUT spans 0.15 to 0.55 V} 1080 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPEMPTYA l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1820 30 0 1 {name=l101 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 1780 0 0 0 {name=l102 sig_type=std_logic lab=rstd_buf}
+C {lab_pin.sym} 1820 -30 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 150 0 0 {name=MNEMPTYA l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1820 120 0 1 {name=l105 sig_type=std_logic lab=empty_mid}
+C {lab_pin.sym} 1780 150 0 0 {name=l106 sig_type=std_logic lab=rstd_buf}
+C {lab_pin.sym} 1820 180 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 150 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPEMPTYB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2020 30 0 1 {name=l109 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 1980 0 0 0 {name=l110 sig_type=std_logic lab=rst_buf}
+C {lab_pin.sym} 2020 -30 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 0 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MNEMPTYB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2020 120 0 1 {name=l113 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 1980 150 0 0 {name=l114 sig_type=std_logic lab=rst_buf}
+C {lab_pin.sym} 2020 180 0 1 {name=l115 sig_type=std_logic lab=empty_mid}
+C {lab_pin.sym} 2020 150 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPIEMPTY l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2220 30 0 1 {name=l117 sig_type=std_logic lab=empty_buf}
+C {lab_pin.sym} 2180 0 0 0 {name=l118 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 2220 -30 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 0 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 150 0 0 {name=MNIEMPTY l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2220 120 0 1 {name=l121 sig_type=std_logic lab=empty_buf}
+C {lab_pin.sym} 2180 150 0 0 {name=l122 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 2220 180 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 150 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 450 0 0 {name=MPPRSTA l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1820 480 0 1 {name=l125 sig_type=std_logic lab=prst_mid}
+C {lab_pin.sym} 1780 450 0 0 {name=l126 sig_type=std_logic lab=empty_buf}
+C {lab_pin.sym} 1820 420 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 450 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MPPRSTB l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1820 630 0 1 {name=l129 sig_type=std_logic lab=prst_buf}
+C {lab_pin.sym} 1780 600 0 0 {name=l130 sig_type=std_logic lab=clamp_n}
+C {lab_pin.sym} 1820 570 0 1 {name=l131 sig_type=std_logic lab=prst_mid}
+C {lab_pin.sym} 1820 600 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MNPRSTA l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2020 720 0 1 {name=l133 sig_type=std_logic lab=prst_buf}
+C {lab_pin.sym} 1980 750 0 0 {name=l134 sig_type=std_logic lab=empty_buf}
+C {lab_pin.sym} 2020 780 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 750 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=MNPRSTB l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2220 720 0 1 {name=l137 sig_type=std_logic lab=prst_buf}
+C {lab_pin.sym} 2180 750 0 0 {name=l138 sig_type=std_logic lab=clamp_n}
+C {lab_pin.sym} 2220 780 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 750 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1050 0 0 {name=MEMPTYN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1820 1020 0 1 {name=l141 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1780 1050 0 0 {name=l142 sig_type=std_logic lab=empty_buf}
+C {lab_pin.sym} 1820 1080 0 1 {name=l143 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1820 1050 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1050 0 0 {name=MEMPTYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 1080 0 1 {name=l145 sig_type=std_logic lab=P}
+C {lab_pin.sym} 2080 1050 0 0 {name=l146 sig_type=std_logic lab=empty_n}
+C {lab_pin.sym} 2120 1020 0 1 {name=l147 sig_type=std_logic lab=VS}
+C {lab_pin.sym} 2120 1050 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {empty} 1740 -200 0 0 0.3 0.3 {}
+T {EMPTY = RST and RSTD, closed from count 2 to 12 while RST holds S at VS;
+PRST = CLAMP and not EMPTY reads the inverter that drives MEMPTYN,
+so PRST cannot close before both halves of EMPTY have opened}  1740 -160 0 0 0.2 0.2 {}
+T {NAND and inverter NMOS 0.5 and PMOS 1: small load on RST and RSTD;
+L 0.5 where a gate track lands beside the joined drains} 2300 0 0 0 0.2 0.2 {}
+T {NOR NMOS 0.5 / 0.2, PMOS 1 / 0.2 in series: PRST closing
+a few nanoseconds later costs nothing} 2300 600 0 0 0.2 0.2 {}
+T {MEMPTYN 1 / 0.5 and MEMPTYP 1 / 0.5: 22 kOhm at ss_cold 10 mV below VS
+and 13 kOhm from an overrange P of 1 V, so Cint empties well inside its 1 us
+MEMPTYP's n-well at VDD, as MINTP's: its leakage lands on P and VS, both driven} 2300 1020 0 0 0.2 0.2 {}
