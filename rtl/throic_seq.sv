@@ -15,6 +15,8 @@ module throic_seq (
     localparam logic [9:0] SH_FALL = 10'd0;
     localparam logic [9:0] INTG_FALL = 10'd1;
     localparam logic [9:0] RESET_START = 10'd2;
+    localparam logic [9:0] CLAMP_RISE = 10'd3;
+    localparam logic [9:0] RSTD_FALL = 10'd12;
     localparam logic [9:0] RST_FALL = 10'd135;
     localparam logic [9:0] RSTD_RISE = 10'd138;
     localparam logic [9:0] CLAMP_FALL = 10'd140;
@@ -43,11 +45,9 @@ module throic_seq (
             case (next)
                 SH_FALL: sh <= 1'b0;
                 INTG_FALL: intg <= 1'b0;
-                RESET_START: begin
-                    rst <= 1'b1;
-                    clamp <= 1'b1;
-                    rstd <= 1'b0;
-                end
+                RESET_START: rst <= 1'b1;
+                CLAMP_RISE: clamp <= 1'b1;
+                RSTD_FALL: rstd <= 1'b0;
                 RST_FALL: rst <= 1'b0;
                 RSTD_RISE: rstd <= 1'b1;
                 CLAMP_FALL: clamp <= 1'b0;

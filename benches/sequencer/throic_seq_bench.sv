@@ -32,7 +32,13 @@ module throic_seq_bench;
     localparam int EDGES = 12;
     int edge_phase[EDGES] = '{SH, LINE, INTG, LINE, RST, CLAMP, RSTD, RST, RSTD, CLAMP, INTG, SH};
     logic edge_level[EDGES] = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1};
-    int edge_count[EDGES] = '{0, 0, 1, 1, 2, 2, 2, 135, 138, 140, 141, 590};
+    int edge_count[EDGES] = '{0, 0, 1, 1, 2, 3, 12, 135, 138, 140, 141, 590};
+
+    // The column empties Cint while RST and RSTD are both high and takes PRST from CLAMP and not
+    // EMPTY. Ten periods empty Cint through RST and EMPTY at ss_cold to well under a millivolt.
+    localparam int EMPTY_COUNTS = 10;
+    // lines 2, 3, 4 and 6 follow a line of their own, and line 4 reaches count 300 before its cut
+    localparam int EMPTIED_LINES = 4;
     string phase_name[PHASES] = '{"RST", "RSTD", "CLAMP", "INTG", "SH", "LINE"};
 
     // line 0 is the time before the first release
@@ -90,6 +96,10 @@ module throic_seq_bench;
     bit holding = 1'b0;
     real hold_reference_v;
     int hold_counts = 0;
+
+    int empty_counts = 0;
+    int emptied_lines = 0;
+    logic prst_before = 1'b1;
 
     int checks = 0;
     int failures = 0;
@@ -198,6 +208,7 @@ module throic_seq_bench;
         window_open = 1'b0;
         held_pending = 1'b0;
         holding = 1'b0;
+        prst_before = 1'b1;
         foreach (seen[row]) seen[row] = 0;
     end
 
@@ -255,6 +266,7 @@ module throic_seq_bench;
             check(phases === RESET_LEVELS, $sformatf("phases %b in reset, not %b", phases, RESET_LEVELS));
         end else if (running) begin
             count_checks();
+            empty_checks();
             hold_checks();
             if (count == SET_COUNT && line_number <= LAST_LINE) begin
                 current_a = line_current_a[line_number];
@@ -275,6 +287,24 @@ module throic_seq_bench;
                                                          edge_level[row], seen[row], due));
                 seen[row] = 0;
             end
+    endtask
+
+    // the column's own switches on P, from the phases: EMPTY never with INT or PRST, and a whole
+    // line's PRST closes only after EMPTY has been closed for its periods
+    task automatic empty_checks();
+        logic empty, prst;
+        empty = rst & rstd;
+        prst = clamp & ~empty;
+        check(!(empty && intg), "EMPTY and INT closed together");
+        check(!(prst && intg), "PRST and INT closed together");
+        if (count == 0) empty_counts = 0;
+        if (empty) empty_counts++;
+        if (prst && !prst_before) begin
+            emptied_lines++;
+            check(empty_counts == EMPTY_COUNTS,
+                  $sformatf("PRST closed after %0d periods of EMPTY, not %0d", empty_counts, EMPTY_COUNTS));
+        end
+        prst_before = prst;
     endtask
 
     task automatic hold_checks();
@@ -317,6 +347,8 @@ module throic_seq_bench;
         check(windows == WINDOWS, $sformatf("%0d integration windows, not %0d", windows, WINDOWS));
         check(held_outputs == HELD_OUTPUTS, $sformatf("%0d held outputs read, not %0d", held_outputs, HELD_OUTPUTS));
         check(hold_counts > 0, "no count of any hold was checked");
+        check(emptied_lines == EMPTIED_LINES, $sformatf("%0d lines emptied Cint before PRST, not %0d", emptied_lines,
+                                                        EMPTIED_LINES));
         $display("sequencer bench: %0d checks, %0d whole lines, %0d windows, %0d held outputs", checks, whole_lines,
                  windows, held_outputs);
         $display("failures = %0d", failures);
