@@ -29,8 +29,17 @@ VXC xc 0 {vref+vos}
 VOUTC outc 0 0.3
 XCLOSED sc xc outc outc vs vref vrst 0 0 0 high vdd 0 switches
 
+* emptying state, RST and RSTD high close EMPTY from P to VS, P swept from VRST past the overrange level
+VSD sd vs 0
+VPD pd 0 0.59
+XEMPTY sd xd pd outd vs vref vrst high high 0 0 vdd 0 switches
+VXD xd 0 {vref}
+VOUTD outd 0 {vref}
+
 .control
 op
+let ron_empty = abs(-0.01/i(VPD))/1000
+echo ron_empty_kohm = $&ron_empty
 let closed = 1e12*i(VSC)
 echo leak_into_s_dummy_closed_pa = $&closed
 let ron_rst = abs(1e-6/i(VSA))
@@ -39,6 +48,14 @@ let ron_prst = abs(1e-6/i(VPA))
 echo ron_rst_kohm = $&ron_rst
 echo ron_clamp_kohm = $&ron_clamp
 echo ron_prst_kohm = $&ron_prst
+
+* EMPTY from VRST to an overrange P of 1.1 V
+dc VPD 0.18 1.1 0.01
+let ron_empty_sweep = abs((v(pd) - 0.6) / i(VPD)) / 1000
+meas dc ron_empty_from_vrst find ron_empty_sweep at=0.18
+meas dc ron_empty_overrange find ron_empty_sweep at=1.0
+echo ron_empty_from_vrst_kohm = $&ron_empty_from_vrst
+echo ron_empty_overrange_kohm = $&ron_empty_overrange
 
 * INT across the OUT swing
 dc VOUTB 0.15 0.55 0.01
