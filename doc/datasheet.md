@@ -40,14 +40,14 @@ Port names are those of the subcircuit throic_column in spice/throic_column.sp, 
 | BOLS | analog | VDET less 0.05 V | blind bolometer, whose other end is at VDET |
 | CAL | analog input | open in use | calibration current into S through MC, for the trim |
 | RST | digital input | 0 V or VDD | reset switch on S, high closes |
-| RSTD | digital input | 0 V or VDD | dummy of RST, high turns it off |
-| CLAMP | digital input | 0 V or VDD | CLAMP switch from X to OUT and PRST from P to VRST, high closes |
+| RSTD | digital input | 0 V or VDD | dummy of RST, high turns it off; with RST high it also closes EMPTY from P to VS |
+| CLAMP | digital input | 0 V or VDD | CLAMP switch from X to OUT, high closes; PRST from P to VRST closes with CLAMP once EMPTY is open |
 | INTG | digital input | 0 V or VDD | INT switch from P to OUT, high closes |
 | SH | digital input | 0 V or VDD | sample-and-hold, high tracks, the falling edge holds |
 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | digital input | 0 V or VDD, static | gain trim, TRIM4 the most significant bit |
 | AOUT | analog output | 0.2 to 0.9 V | held output to the column ADC |
 
-VS, VREF and VRST are shared by all columns and must be driven from below 30 kOhm. The benches drive them through 1 kOhm with 10 pF, and VGI and VGS through 10 kOhm with 10 pF. VGI and VGS are set at each temperature for 50 mV across each bolometer and no net dark current at S. The phase inputs are buffered inside the column. Code 0 of the trim gives 16 % less capacitance than code 16 and code 31 gives 15 % more, in steps of 1 %.
+VS, VREF and VRST are shared by all columns. Each is driven from at most 1 kOhm with at least 1 nF of decoupling for 640 columns, the load under which the line_memory row is met. The other benches drive them through 1 kOhm with 10 pF, and VGI and VGS through 10 kOhm with 10 pF. VGI and VGS are set at each temperature for 50 mV across each bolometer and no net dark current at S. The phase inputs are buffered inside the column. Code 0 of the trim gives 16 % less capacitance than code 16 and code 31 gives 15 % more, in steps of 1 %.
 
 ## Operating conditions
 
@@ -73,12 +73,16 @@ The sequencer rtl/throic_seq.sv counts 640 clock periods a line and changes each
 |---|---|---|
 | 0 | 0 | SH falls and holds the previous line's output, LINE rises |
 | 1 | 0.1 | INTG falls, LINE falls |
-| 2 | 0.2 | RST and CLAMP rise (PRST with CLAMP), RSTD falls and turns the dummy on |
+| 2 | 0.2 | RST rises, and EMPTY joins P to VS while RSTD is still high |
+| 3 | 0.3 | CLAMP rises |
+| 12 | 1.2 | RSTD falls and turns the dummy on, EMPTY opens and PRST then takes P to VRST |
 | 135 | 13.5 | RST falls |
 | 138 | 13.8 | RSTD rises and keeps the dummy off until the next reset |
 | 140 | 14.0 | CLAMP and PRST fall, integration starts |
 | 141 | 14.1 | INTG rises and joins P to OUT |
 | 590 | 59.0 | SH rises and tracks OUT |
+
+The column makes EMPTY as RST and RSTD, and PRST as CLAMP and not EMPTY, from the gate of EMPTY's own driver, so that PRST cannot close before EMPTY has opened. Cint is emptied into VS for 1 us at the start of every reset, so that every line takes the same charge from VRST whatever the previous line held.
 
 The ADC samples AOUT between 1 and 3 us after SH falls. Every bench reads the held output 2 us after that edge. The sequencer's reset is asynchronous and active low. It parks the column in its reset phase with SH tracking, and the first clock after release starts line 1 at count 0.
 
