@@ -62,12 +62,14 @@ ical cal_source 0 0
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp
 
-* bench current out of S beside the pair, on through line 5 only, stepped in the resets of lines 5 and 6
+* Bench current out of S beside the pair, on for line 5 alone, as a row is selected at the line's start.
+* It returns to a stiff copy of VS: returned to the shared pin, the full-scale current alone would lift
+* the pin by 5 mV, where the array's signal current flows to ground through the active bolometer.
 vbench xcol.s bench 0
-ibench bench vs pwl(0 0 {first + 4 * line + 1u} 0 {first + 4 * line + 1.1u} {signal}
-+ {first + 5 * line + 1u} {signal} {first + 5 * line + 1.1u} 0)
-rbench bench vs 1g
-cbench bench vs 20f
+ibench bench vs_source pwl(0 0 {first + 4 * line + 50n} 0 {first + 4 * line + 150n} {signal}
++ {first + 5 * line + 50n} {signal} {first + 5 * line + 150n} 0)
+rbench bench vs_source 1g
+cbench bench vs_source 20f
 
 .options method=gear reltol=1e-4
 .tran 20n {first + 6 * line + read + 1u} 0 20n
