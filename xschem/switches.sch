@@ -401,7 +401,7 @@ C {lab_pin.sym} 2080 1050 0 0 {name=l146 sig_type=std_logic lab=empty_n}
 C {lab_pin.sym} 2120 1020 0 1 {name=l147 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 2120 1050 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {empty} 1740 -200 0 0 0.3 0.3 {}
-T {EMPTY = RST and RSTD, closed from count 2 to 12 while RST holds S at VS;
+T {EMPTY = RST and RSTD, closed from count 2 to 40 while RST holds S at VS;
 PRST = CLAMP and not EMPTY reads the inverter that drives MEMPTYN,
 so PRST cannot close before both halves of EMPTY have opened}  1740 -160 0 0 0.2 0.2 {}
 T {NAND and inverter NMOS 0.5 and PMOS 1: small load on RST and RSTD;
@@ -409,5 +409,5 @@ L 0.5 where a gate track lands beside the joined drains} 2300 0 0 0 0.2 0.2 {}
 T {NOR NMOS 0.5 / 0.2, PMOS 1 / 0.2 in series: PRST closing
 a few nanoseconds later costs nothing} 2300 600 0 0 0.2 0.2 {}
 T {MEMPTYN 1 / 0.5 and MEMPTYP 1 / 0.5: 22 kOhm at ss_cold 10 mV below VS
-and 13 kOhm from an overrange P of 1 V, so Cint empties well inside its 1 us
+and 13 kOhm from an overrange P of 1 V, so Cint empties within a microsecond
 MEMPTYP's n-well at VDD, as MINTP's: its leakage lands on P and VS, both driven} 2300 1020 0 0 0.2 0.2 {}
