@@ -12,3 +12,11 @@ Each failing case below is from `signoff run signoff/switches.toml --only drc,lv
 | the second run stopped on "Cell ... couldn't be read" and wrote an empty GDS | the first run's `save` left switches.mag in build/layout, naming generated cells that were never saved | the script writes only the GDS |
 
 `getcell` places a generated device by the lower-left corner of its abutment box, which runs along the centre lines of its guard ring (half of L plus 0.7 um beside the gate centre, half of W plus 0.59 um above and below it with gate contacts at both ends). The script places each device from those sizes.
+
+## Emptying switch and its logic
+
+The NOR that makes PRST and the NAND and inverter that make EMPTY sit in the driver row, and the transmission gate MEMPTYN and MEMPTYP sits beside MPRST with its PMOS above, as MINT's does. Two gate tracks were added, so the channel grew from 5.2 to 6.2 um, and VS runs from MEMPTY to MRST's source on a lower track of its own. The block is 51.1 by 23.1 um (1,179 um2, signoff figure switches.area_um2) against 39.2 by 21.6 um before.
+
+| failing case | cause | fix |
+|---|---|---|
+| LVS found PRST's output joined to the NOR's series node, and EMPTY's to the NAND's | the gate pairs were drawn with flip 0, which puts the drain on the left, so each series source landed on its neighbour's output wire | the pairs and the inverter drawn with flip 1, drain to the right, which passes DRC and LVS |
