@@ -16,7 +16,7 @@ module throic_seq (
     localparam logic [9:0] INTG_FALL = 10'd1;
     localparam logic [9:0] RESET_START = 10'd2;
     localparam logic [9:0] CLAMP_RISE = 10'd3;
-    localparam logic [9:0] RSTD_FALL = 10'd40;
+    localparam logic [9:0] RSTD_FALL = 10'd12;
     localparam logic [9:0] RST_FALL = 10'd135;
     localparam logic [9:0] RSTD_RISE = 10'd138;
     localparam logic [9:0] CLAMP_FALL = 10'd140;

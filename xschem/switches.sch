@@ -401,7 +401,7 @@ C {lab_pin.sym} 2080 1050 0 0 {name=l146 sig_type=std_logic lab=empty_n}
 C {lab_pin.sym} 2120 1020 0 1 {name=l147 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 2120 1050 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {empty} 1740 -200 0 0 0.3 0.3 {}
-T {EMPTY = RST and RSTD, closed from count 2 to 40 while RST holds S at VS;
+T {EMPTY = RST and RSTD, closed from count 2 to 12 while RST holds S at VS;
 PRST = CLAMP and not EMPTY reads the inverter that drives MEMPTYN,
 so PRST cannot close before both halves of EMPTY have opened}  1740 -160 0 0 0.2 0.2 {}
 T {NAND and inverter NMOS 0.5 and PMOS 1: small load on RST and RSTD;

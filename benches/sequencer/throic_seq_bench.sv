@@ -32,11 +32,11 @@ module throic_seq_bench;
     localparam int EDGES = 12;
     int edge_phase[EDGES] = '{SH, LINE, INTG, LINE, RST, CLAMP, RSTD, RST, RSTD, CLAMP, INTG, SH};
     logic edge_level[EDGES] = '{1'b0, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1};
-    int edge_count[EDGES] = '{0, 0, 1, 1, 2, 3, 40, 135, 138, 140, 141, 590};
+    int edge_count[EDGES] = '{0, 0, 1, 1, 2, 3, 12, 135, 138, 140, 141, 590};
 
     // The column empties Cint while RST and RSTD are both high and takes PRST from CLAMP and not
-    // EMPTY. EMPTY stays closed for 38 periods so that the VS pin settles before PRST joins it to VRST.
-    localparam int EMPTY_COUNTS = 38;
+    // EMPTY. Ten periods empty Cint through RST and EMPTY at ss_cold to well under a millivolt.
+    localparam int EMPTY_COUNTS = 10;
     // lines 2, 3, 4 and 6 follow a line of their own, and line 4 reaches count 300 before its cut
     localparam int EMPTIED_LINES = 4;
     string phase_name[PHASES] = '{"RST", "RSTD", "CLAMP", "INTG", "SH", "LINE"};

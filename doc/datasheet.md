@@ -75,14 +75,14 @@ The sequencer rtl/throic_seq.sv counts 640 clock periods a line and changes each
 | 1 | 0.1 | INTG falls, LINE falls |
 | 2 | 0.2 | RST rises, and EMPTY joins P to VS while RSTD is still high |
 | 3 | 0.3 | CLAMP rises |
-| 40 | 4.0 | RSTD falls and turns the dummy on, EMPTY opens and PRST then takes P to VRST |
+| 12 | 1.2 | RSTD falls and turns the dummy on, EMPTY opens and PRST then takes P to VRST |
 | 135 | 13.5 | RST falls |
 | 138 | 13.8 | RSTD rises and keeps the dummy off until the next reset |
 | 140 | 14.0 | CLAMP and PRST fall, integration starts |
 | 141 | 14.1 | INTG rises and joins P to OUT |
 | 590 | 59.0 | SH rises and tracks OUT |
 
-The column makes EMPTY as RST and RSTD, and PRST as CLAMP and not EMPTY, from the gate of EMPTY's own driver, so that PRST cannot close before EMPTY has opened. Cint is emptied into VS for 3.8 us at the start of every reset, so that every line takes the same charge from VRST whatever the previous line held.
+The column makes EMPTY as RST and RSTD, and PRST as CLAMP and not EMPTY, from the gate of EMPTY's own driver, so that PRST cannot close before EMPTY has opened. Cint is emptied into VS for 1 us at the start of every reset, so that every line takes the same charge from VRST whatever the previous line held.
 
 The ADC samples AOUT between 1 and 3 us after SH falls. Every bench reads the held output 2 us after that edge. The sequencer's reset is asynchronous and active low. It parks the column in its reset phase with SH tracking, and the first clock after release starts line 1 at count 0.
 
