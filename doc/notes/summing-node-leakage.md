@@ -15,3 +15,7 @@ The leak bench searches the pins with the pair connected in a run of its own, th
 ## Bench failures on the way
 
 The first leak bench of this column disconnected the pair inside the run, at the end of the search. The pads BOLA and BOLS then held the charge of the connected state and relaxed through the injection devices for milliseconds, so the dark line read 61 pA at tt and 43 pA at ss_cold, where junction and gate leakage is far smaller. Starting the measured run with the pair already disconnected lets the operating point place the pads and the cell's islands at their own equilibrium. The first line after that operating point is not a dark line either: read as one it gave 146 pA and a Cint of 1.53 pF at tt, because the column still settles from the operating point through it. The bench therefore reads lines 2 and 3.
+
+## Booster on VDET
+
+With the skimming booster fed from VDET (commit e763b3a), the leak bench at ff_hot reads 79.9 pA on the schematics, against 7.6 pA at the commit before it. Its static copy of the column splits that into 81.8 pA on the S side and 12.9 pA on the X side (extracted core). The emptying switch of Cint does not touch S and leaves the row where it was, 78.8 pA on the schematics and 77.4 pA on the extracted core. The row stays missed until the injection cell is reworked.
