@@ -47,7 +47,7 @@ RSTD falling at count 40 was tried. The op-amp has then settled, and the figure 
 
 **RSTD's cancellation.** RST, RSTD and CLAMP still open at counts 135, 138 and 140. The frame bench at tt (extracted core) gives s_after_clamp_mv 0.471 against 0.405 before, because RST's and RSTD's buffers now also drive the NAND and open their switches a little more slowly. signal_v reads 0.30364 V against 0.30363 V, and s_shift_8na_mv -2.405 as before.
 
-**Overrange line.** EMPTY brings P down from the saturated level. The overrange bench at ss_cold, with the pins stiff, reads 0.173 mV for a 10 nA line after a saturated line, against 0.175 mV before (extracted core).
+**Overrange line.** EMPTY brings P down from the saturated level. The overrange bench at ss_cold, with the pins stiff, reads 0.173 mV for a 10 nA line after a saturated line, against 0.175 mV before (extracted core). With the shared pins, a dark line after a saturated 30 nA line reads 3.71 mV high, against 7.03 mV before (memory bench with signal 30n, ss_cold, code 16, extracted core). VRST's part of it falls from 4.55 to 0.52 mV. The rest is the sample-and-hold's. C_H, left at the saturated level, lifts OUT by 0.35 V when SH starts to track at count 590, and OUT is still 3.8 mV high at the end of the line. That recovery has no row and does not depend on the pins.
 
 A switch from P straight to S would keep Cint's charge off the VS pin, but a 1 / 0.5 NMOS with its gate at 0 V passes 180 pA into S at ff_hot with P at 0.2 V, against the 20 pA leakage row.
 
