@@ -73,7 +73,7 @@ cbench bench vs_source 20f
 
 .options method=gear reltol=1e-4
 .tran 20n {first + 6 * line + read + 1u} 0 20n
-.save v(aout) v(xcol.out) v(xcol.p) v(xcol.s) v(vs) v(vref) v(vrst) i(vs_source) i(vbench)
+.save v(aout) v(xcol.out) v(xcol.p) v(xcol.s) v(vs) v(vref) v(vrst) v(bola) v(bols) v(vdet) i(vs_source) i(vbench)
 
 .control
 run
@@ -142,6 +142,21 @@ let end5 = first + 5 * line
 meas tran bench_mean avg i(vbench) from=$&window5 to=$&end5
 let bench_na = 1e9 * bench_mean
 echo "bench_current_na = $&bench_na"
+
+* pair bias held from the search, in line 4's reset once the pins carry their shared load
+let reset4 = first + 3 * line + 13u
+let active_drop = v(bola)
+let blind_drop = v(vdet) - v(bols)
+let s_error = v(xcol.s) - v(vs)
+meas tran active_v find active_drop at=$&reset4
+meas tran blind_v find blind_drop at=$&reset4
+meas tran s_reset find s_error at=$&reset4
+let active_mv = 1000 * active_v
+let blind_mv = 1000 * blind_v
+let s_reset_uv = 1e6 * s_reset
+echo "active_bolometer_mv = $&active_mv"
+echo "blind_bolometer_mv = $&blind_mv"
+echo "s_less_vs_in_reset_uv = $&s_reset_uv"
 
 wrdata memory_wave.txt v(xcol.out) v(xcol.p) v(vs) v(vrst) v(aout)
 .endc
