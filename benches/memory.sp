@@ -98,8 +98,8 @@ echo "memory_signed_mv = $&memory_signed_mv"
 echo "memory_mv = $&memory_mv"
 
 * pins where CLAMP falls in the dark lines, against their sources
-let clamp4 = first + 3 * line + 14u
-let clamp6 = first + 5 * line + 14u
+let clamp4 = first + 3 * line + start
+let clamp6 = first + 5 * line + start
 meas tran vrst4 find v(vrst) at=$&clamp4
 meas tran vrst6 find v(vrst) at=$&clamp6
 meas tran vs4 find v(vs) at=$&clamp4
@@ -137,14 +137,23 @@ echo "vs_reset_low_mv = $&vs_low_mv"
 echo "vs_reset_high_mv = $&vs_high_mv"
 
 * current that reached S from the bench source in line 5
-let window5 = first + 4 * line + 14u
+let window5 = first + 4 * line + start
 let end5 = first + 5 * line
 meas tran bench_mean avg i(vbench) from=$&window5 to=$&end5
 let bench_na = 1e9 * bench_mean
 echo "bench_current_na = $&bench_na"
 
+* dark current into S over line 4's integration, from the charge on Cint
+let charge_level = v(xcol.out) - v(xcol.s)
+let dark_begin = first + 3 * line + dark_from
+let dark_end = first + 3 * line + dark_to
+meas tran dark_charge_begin find charge_level at=$&dark_begin
+meas tran dark_charge_end find charge_level at=$&dark_end
+let dark_into_s_pa = -1e12 * cint_nominal * (dark_charge_end - dark_charge_begin) / (dark_end - dark_begin)
+echo "dark_into_s_pa = $&dark_into_s_pa"
+
 * pair bias held from the search, in line 4's reset once the pins carry their shared load
-let reset4 = first + 3 * line + 13u
+let reset4 = first + 3 * line + reset_read
 let active_drop = v(bola)
 let blind_drop = v(vdet) - v(bols)
 let s_error = v(xcol.s) - v(vs)
