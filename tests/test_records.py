@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools")
 
 from records import (columns_allowed, design_fingerprint, inl_residuals, layout_area_um2, layout_mim_um2,  # noqa: E402
                      linearity_currents, margin, model_outputs, netlist_mim_um2, parse_run, phases_deck, run_figures,
-                     stale, where, worst)
+                     stale, start_section, where, worst)
 from throic import MeasurementError  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -242,3 +242,25 @@ def test_records_of_other_sources_are_listed():
 def test_record_conditions_read_as_units():
     assert where({"corner": "ss_cold", "at": {"temp": -40, "vdd": 1.08}}) == "ss_cold, -40 C, 1.08 V"
     assert where({"corner": "tt", "at": {}}) == "tt"
+
+
+def start_record(corner, error):
+    figures = {"shift_sigmas": 4.5, "reference_points": 1, "intended_nb_v": 0.2158, "nb_ramp_v": 0.2159,
+               "pb_ramp_v": 0.65, "unit_ramp_na": 94.8, "unit_end_na": 94.3, "start_mv": error}
+    return {"corner": corner, "at": {"temp": -40}, "command": f"signoff sim x start_shifted --corner {corner}",
+            "view": "schematic ref", "figures": figures}
+
+
+def test_start_records_judge_each_run_against_the_row():
+    lines, failures = start_section([start_record("ss_cold", 0.1), start_record("ff_hot", 5.4)])
+    rows = [line for line in lines if line.startswith("| ss_cold") or line.startswith("| ff_hot")]
+    assert "| met |" in rows[0] and "| 215.8 | 215.9 |" in rows[0]
+    assert "| missed |" in rows[1]
+    assert failures == ["start at ff_hot, -40 C: start_mv 5.4 mV, row column_start missed"]
+
+
+def test_a_failed_start_run_is_listed():
+    failed = {"corner": "ss_cold", "at": {"temp": -40}, "command": "signoff sim x", "error": "NB sits at 145 mV"}
+    lines, failures = start_section([failed, start_record("ff_hot", 0.1)])
+    assert any("run failed" in line for line in lines)
+    assert failures == ["start at ss_cold, -40 C: NB sits at 145 mV"]
