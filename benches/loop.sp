@@ -36,9 +36,6 @@ iinject 0 x dc 0 ac 0
 lpath_s s vs 1e12
 lpath_x out x 1e12
 
-* The reference has a second solution with PB about 0.15 V nearer VDD, which two unconverged operating points
-* of the bias search left in place at ss_cold. The nodesets start every search step near the intended one.
-.nodeset v(pb)={vdd-0.4} v(nb)=0.15
 .include $ROOT/benches/parts/bias_search.sp
 
 .control

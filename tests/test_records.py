@@ -264,3 +264,11 @@ def test_a_failed_start_run_is_listed():
     lines, failures = start_section([failed, start_record("ff_hot", 0.1)])
     assert any("run failed" in line for line in lines)
     assert failures == ["start at ss_cold, -40 C: NB sits at 145 mV"]
+
+
+def test_figures_of_a_command_bench_are_read_from_its_log(tmp_path):
+    run = tmp_path / "spec" / "start_shifted" / "ss_cold_temp_-40.0"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("start: ramp took 69.8 s of CPU\nstart_mv = 5.4892\nreference_points = 1\n")
+    assert run_figures(tmp_path, "start_shifted", ["start_mv", "reference_points"]) == \
+        (run, {"start_mv": 5.4892, "reference_points": 1.0})

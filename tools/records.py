@@ -160,12 +160,12 @@ def configured_cells():
 
 
 def run_figures(folder, bench, names):
-    """Figures of one signoff run folder, from the deck's log and the post script's."""
+    """Figures of one signoff run folder, from the deck's log and the post script's, or a command bench's log."""
     runs = sorted(path for path in (pathlib.Path(folder) / "spec" / bench).glob("*") if path.is_dir())
     if len(runs) != 1:
         raise MeasurementError(f"{folder}: {len(runs)} run folders for {bench}, one expected")
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = runs[0] / log
         if path.exists():
             found.update(figures(path.read_text()))
