@@ -167,11 +167,11 @@ def column_deck(title, netlist, sequencer, pins, ramp, bench, analysis):
 
 
 def schedule():
-    """Lines to read, each with the times of the holds that start and end it, and the run's stop time."""
+    """Line timing, the number of each line to read, and the run's stop time."""
     timing = line_timing()
     first = first_line(RAMP_S, timing["first"], timing["line"])
     lines = {name: first + index for index, name in enumerate(LINES)}
-    stop = timing["first"] + (lines[LINES[-1]]) * timing["line"] + timing["read"] + COSIM_DELAY_S + 1e-6
+    stop = timing["first"] + lines[LINES[-1]] * timing["line"] + timing["read"] + COSIM_DELAY_S + 1e-6
     return timing, lines, stop
 
 

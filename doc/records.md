@@ -121,6 +121,18 @@ The MIM area of each block is the merged area of the MIM layer (36/0) in its dra
 
 The recommended total allows 51 columns.
 
+## Start-up at 4.5 sigma
+
+Run on 2026-12-23.
+
+The whole column with its sequencer on the 1 ms supply ramp at -40 C (start_shifted bench), its reference and start-up leg with every device moved by 4.5 sigma of the kit's mismatch in the direction that weakens the start-up leg or the core's gain around its loop. The directions are argued in the note on the start-up record. The loads on PB and NB are the column's own. The bench breaks the reference's loop at the gate of Mratio in the same column, sweeps it at DC and counts the operating points, and the reference has started when NB at the end of the ramp sits at the highest of them. The held-line error is judged against the row column_start (at most 0.3 mV). Every run simulated extracted opamp, cbank, cclamp, switches, schematic ref, inj, shf.
+
+| corner | operating points | intended NB (mV) | NB after the ramp (mV) | unit current after the ramp (nA) | started | start_mv (mV) | row column_start | run |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 215.8 | 215.9 | 94.76 | yes | 5.49 | missed | `signoff sim signoff/throic.toml start_shifted --corner ss_cold --at temp=-40 --out build/records/start/ss_cold -j 1` |
+| ff_hot | 1 | 163.6 | 163.8 | 125.5 | yes | 5.64 | missed | `signoff sim signoff/throic.toml start_shifted --corner ff_hot --at temp=-40 --out build/records/start/ff_hot -j 1` |
+
 ## Missed limits and failed runs
 
-None. A missed stretch goal stands only in its table.
+- start at ss_cold, -40 C: start_mv 5.49 mV, row column_start missed
+- start at ff_hot, -40 C: start_mv 5.64 mV, row column_start missed
