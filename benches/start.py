@@ -19,11 +19,11 @@ CONDITIONS = [".param vdet={vdd}"]
 SEARCH_CONTROL = search_control("first + 12u")
 
 # d_cosim runs Icarus only on accepted analog steps, so its delay must be at least the largest step. A delay of
-# one clock period (100 ns) or more drops phase edges: at 200 ns a whole SH pulse was lost within three lines.
+# one clock period (100 ns) or more drops phase edges, and at 200 ns a whole SH pulse was lost within three lines.
 COSIM_DELAY_S = 90e-9
 
 # Lines read after the ramp. The spare dark line puts a dark line before each read dark line, so that the
-# comparison carries no line-to-line memory; the signal lines follow dark lines in both pairs.
+# comparison carries no line-to-line memory. The signal lines follow dark lines in both pairs.
 LINES = ("first_dark", "first_signal", "spare", "settled_dark", "settled_signal")
 SIGNAL_LINES = ("first_signal", "settled_signal")
 # the bench current steps this far into the reset of a signal line, and off as far into the next
