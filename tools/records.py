@@ -30,7 +30,7 @@ CONFIG = "signoff/throic.toml"
 LIMITS = ROOT / "signoff/throic.limits.toml"
 RUNS = ROOT / "build/records"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-STAGES = ("noise", "inl", "phases", "model", "mim")
+STAGES = ("noise", "inl", "phases", "model", "mim", "start")
 
 NOISE_TEMPERATURES = (-40, 0, 27, 85, 125)
 TRIM_SUPPLIES = (1.08, 1.2, 1.32)
@@ -56,7 +56,14 @@ SOURCES = {
     "model_figures": MODEL_SOURCES,
     "model": (*MODEL_SOURCES, "throic/trim.py", "benches/tz.py"),
     "mim": (),
+    "start_shifted": ("benches/start*.py", "benches/column_runs.py", "throic/start.py", "throic/timing.py",
+                      "throic/transimpedance.py"),
 }
+
+START_CORNERS = ("ss_cold", "ff_hot")
+START_TEMPERATURE = -40
+START_FIGURES = ["shift_sigmas", "reference_points", "intended_nb_v", "nb_ramp_v", "pb_ramp_v", "unit_ramp_na",
+                 "unit_end_na", "start_mv"]
 
 SUMMARY = re.compile(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$")
 VERDICT = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -153,12 +160,12 @@ def configured_cells():
 
 
 def run_figures(folder, bench, names):
-    """Figures of one signoff run folder, from the deck's log and the post script's."""
+    """Figures of one signoff run folder, from the deck's log and the post script's, or a command bench's log."""
     runs = sorted(path for path in (pathlib.Path(folder) / "spec" / bench).glob("*") if path.is_dir())
     if len(runs) != 1:
         raise MeasurementError(f"{folder}: {len(runs)} run folders for {bench}, one expected")
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = runs[0] / log
         if path.exists():
             found.update(figures(path.read_text()))
@@ -312,6 +319,16 @@ def phases_run():
     return Run("frame_phases", "tt", RUNS / "phases", config=str(config.relative_to(ROOT)))
 
 
+def start_runs():
+    return [Run("start_shifted", corner, RUNS / "start" / corner, {"temp": START_TEMPERATURE})
+            for corner in START_CORNERS]
+
+
+def project_rows():
+    """The rows that the project adds in its own configuration beside the locked ones."""
+    return {row["name"]: row for row in tomllib.loads((ROOT / CONFIG).read_text()).get("spec", [])}
+
+
 def model_module():
     if not (ROOT / "throic/model.py").exists():
         raise MeasurementError("throic/model.py is not built yet")
@@ -427,6 +444,8 @@ def run_stages(stages, jobs):
             pending["inl"] = [pool.submit(simulate, run, ["inl_pct"]) for run in inl_runs()]
         if "phases" in stages:
             pending["phases"] = [pool.submit(simulate, phases_run(), ["signal_v"])]
+        if "start" in stages:
+            pending["start"] = [pool.submit(simulate, run, START_FIGURES) for run in start_runs()]
         if "model" in stages:
             try:
                 model = model_module()
@@ -650,6 +669,40 @@ def mim_section(mim):
     return lines, []
 
 
+def start_section(records):
+    row = project_rows().get("column_start")
+    lines = ["## Start-up at 4.5 sigma", ""]
+    if row is None:
+        return lines + ["Not judged: the configuration has no row column_start."], ["start: no row column_start"]
+    sigmas = {record["figures"]["shift_sigmas"] for record in records if "figures" in record}
+    lines += ["The whole column with its sequencer on the 1 ms supply ramp at -40 C (start_shifted bench), its "
+              f"reference and start-up leg with every device moved by {' or '.join(f'{value:g}' for value in sigmas) or 'the set'} "
+              "sigma of the kit's mismatch in the direction that weakens the start-up leg or the core's gain around "
+              "its loop. The directions are argued in the note on the start-up record. The loads on PB and NB are "
+              "the column's own. The bench breaks the reference's loop at the gate of Mratio in the same column, "
+              "sweeps it at DC and counts the operating points, and the reference has started when NB at the end of "
+              "the ramp sits at the highest of them. The held-line error is judged against the row column_start "
+              f"({limit_text(row)} {row['unit']}). Every run simulated {views(records)}.", "",
+              "| corner | operating points | intended NB (mV) | NB after the ramp (mV) | unit current after the ramp "
+              "(nA) | started | start_mv (mV) | row column_start | run |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    failures = []
+    for record in records:
+        if "error" in record:
+            lines.append(f"| {record['corner']} | | | | | run failed | | | `{record['command']}` |")
+            failures.append(f"start at {where(record)}: {record['error']}")
+            continue
+        found = record["figures"]
+        error = found["start_mv"]
+        met = margin(error, row) >= 0
+        lines.append(f"| {record['corner']} | {found['reference_points']:g} | {1000 * found['intended_nb_v']:.1f} | "
+                     f"{1000 * found['nb_ramp_v']:.1f} | {fmt(found['unit_ramp_na'], 4)} | yes | {fmt(error, 3)} | "
+                     f"{'met' if met else 'missed'} | `{record['command']}` |")
+        if not met:
+            failures.append(f"start at {where(record)}: start_mv {fmt(error, 3)} mV, row column_start missed")
+    return lines, failures
+
+
 def report(kept, rows):
     lines = ["Generated by `make records` with tools/records.py from the runs in build/records. Do not edit.", "",
              "# Records", "",
@@ -658,7 +711,8 @@ def report(kept, rows):
              "clamp capacitor and switches) extracted with the other blocks as schematics. Every figure is given "
              "with its result against the specification's limit, misses included.", ""]
     sections = {"noise": lambda result: noise_section(result, rows), "inl": lambda result: inl_section(result, rows),
-                "phases": lambda result: phases_section(result, rows), "model": lambda result: model_section(result, rows), "mim": mim_section}
+                "phases": lambda result: phases_section(result, rows), "model": lambda result: model_section(result, rows), "mim": mim_section,
+                "start": start_section}
     failures = []
     for stage in STAGES:
         if stage not in kept:
