@@ -20,7 +20,7 @@ SEARCH_SAVES = ["v(vgi)", "v(vgs)", "v(bola)", "v(vdet)", "v(bols)", "v(xcol.s)"
 
 # the bench source at S, idle, for runs without a signal there: the servo reads its current
 IDLE_BENCH = ["vbench xcol.s bench 0", "ibench bench vs 0", "rbench bench vs 1g", "cbench bench vs 20f"]
-IDLE_SOURCES = ["ical cal_source 0 0", *IDLE_BENCH]
+IDLE_SOURCES = ["rcal_idle cal_source vs_source 10k", *IDLE_BENCH]
 
 
 def search_control(line):

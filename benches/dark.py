@@ -19,7 +19,7 @@ STATIC = """throic dark offset bench, {title}
 .include {root}/spice/throic_column.sp
 .param code={code} hold=0 quiet=1 vgi_start={vgi:.6f} vgs_start={vgs:.6f}
 .include {root}/benches/parts/pins.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 vphase_rst rst_source 0 {{vdd}}
 vphase_rstd rstd_source 0 0
 vphase_clamp clamp_source 0 {{vdd}}

@@ -14,7 +14,7 @@ throic frame bench, two search lines and a dark line, then 8 nA beside the nulle
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * bench current out of S beside the pair, stepped in line 4's reset once the bias is held
 vbench xcol.s bench 0

@@ -14,7 +14,7 @@ throic inl bench, a warm-up and a dark line, then seven currents beside the null
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * bench current out of S beside the pair, one level a line from line 3, stepped in each reset
 vbench xcol.s bench 0

@@ -24,7 +24,7 @@ SEARCH_CONTROL = search_control(1)
 # connected state and relaxed through the injection devices for milliseconds. Line 1 settles, line 2 is dark
 # and line 3 carries 1 nA.
 SOURCES = [
-    "ical cal_source 0 0",
+    "rcal_idle cal_source vs_source 10k",
     "vbench xcol.s bench 0",
     "ibench bench vs pwl(0 0 {first + 2 * line + 1u} 0 {first + 2 * line + 1.1u} 1n)",
     "rbench bench vs 1g",
@@ -40,6 +40,7 @@ SOURCES = [
     "cstatic_pada bola_static 0 1p",
     "cstatic_pads bols_static 0 1p",
     "cstatic_cal cal_static 0 2p",
+    "rstatic_cal cal_static vs_source 10k",
     "vstatic_s xstatic.s static_s 0",
     "rstatic_s static_s vs 1meg",
     "vstatic_x static_x xstatic.x 0",

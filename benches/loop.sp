@@ -9,7 +9,7 @@ throic loop bench, CTIA loop opened at X by double injection, integrating and cl
 .include $ROOT/spice/throic_column.sp
 .param code=0 hold=0 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * phases through a driver's resistance, set per state below
 vphase_rst rst_source 0 0

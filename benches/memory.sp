@@ -54,10 +54,10 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-* calibration pad
+* calibration pin and its pad, held at VS in use
 ccal cal 0 2p
 vcal cal cal_source 0
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp

@@ -57,7 +57,7 @@ STATIC_DECK = """throic model bench, column held integrating on the searched pin
 .param code={code} hold=0 quiet=1 vgi_start={vgi} vgs_start={vgs}
 .include {root}/benches/parts/pins.sp
 .include {root}/benches/parts/model_pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * phases through a driver's resistance, reset first
 vphase_rst rst_source 0 {{vdd}}
@@ -277,7 +277,7 @@ def sources():
         previous = steps[-1].split()[-1]
         steps.append(f"{{first + {line - 1} * line + 1u}} {previous} {{first + {line - 1} * line + 1.1u}} {current:g}")
     return [
-        "ical cal_source 0 0",
+        "rcal_idle cal_source vs_source 10k",
         "vbench xcol.s bench 0",
         f"ibench bench vs pwl({' '.join(steps)})",
         "rbench bench vs 1g",

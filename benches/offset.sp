@@ -14,7 +14,7 @@ throic offset bench, one dark line with the pair disconnected, trim code 16
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/open_pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * copy of the follower's current source on the column's own bias
 xfollower_copy follower_copy xcol.pb vdd vdd sg13_lv_pmos w=80u l=8u ng=10 m=1 as=17.6p ad=15.2p ps=100.4u pd=83.8u

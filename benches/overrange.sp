@@ -14,7 +14,7 @@ throic overrange bench, a 10 nA line before and after a saturated line, trim cod
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 * 10 nA in line 3, 30 nA in line 4, 10 nA in line 5, each stepped in its line's reset
 vbench xcol.s bench 0

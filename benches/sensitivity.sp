@@ -9,7 +9,7 @@ throic pin sensitivity bench, current at S per mV of VGI, VGS and VDET, and each
 .include $ROOT/spice/throic_column.sp
 .param code=16 hold=0 quiet=1 vgi_start=0.4 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 .include $ROOT/benches/parts/static_bench.sp
 
 * phases, reset for the bias search and the slopes, then integrating

@@ -3,8 +3,8 @@ import pathlib
 import re
 import sys
 
-from column_runs import (ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes, print_pair,
-                         search_control, simulate)
+from column_runs import (IDLE_SOURCES, ROOT, SEARCH_FIGURES, SEARCH_SAVES, check, deck, environment, leaf_includes,
+                         print_pair, search_control, simulate)
 from throic import MeasurementError
 from throic.start import crossings, first_line, point_faults, start_error_mv
 from throic.series import read_columns
@@ -16,7 +16,7 @@ SIGNAL_A = 8e-9
 RAMP_S = 1e-3
 START_PINS = (0.4, 0.75)
 CONDITIONS = [".param vdet={vdd}"]
-SEARCH_CONTROL = search_control("first + 12u")
+SEARCH_CONTROL = search_control(0)
 
 # d_cosim runs Icarus only on accepted analog steps, so its delay must be at least the largest step. A delay of
 # one clock period (100 ns) or more drops phase edges, and at 200 ns a whole SH pulse was lost within three lines.
@@ -83,6 +83,7 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 ccal cal 0 2p
+rcal_idle cal vs_source 10k
 
 * bolometer pair on the detector supply, which follows the same ramp
 .model pair_model bolometer_pair hold_r0={{hold}} noiseless={{quiet}}
@@ -222,7 +223,7 @@ def ramp_measures(timing, lines, stop):
 def search(netlist):
     control = SEARCH_CONTROL + "".join(f"let {name} = {device}\nprint {name}\n" for name, device in DRAWS.items())
     saves = [*SEARCH_SAVES]
-    text = deck("bias search", CONDITIONS, CODE, START_PINS, ["ical cal_source 0 0"], "{first + 12.2u}", saves,
+    text = deck("bias search", CONDITIONS, CODE, START_PINS, IDLE_SOURCES, "{first + null_to + 0.2u}", saves,
                 control)
     text = text.replace(f".include {os.environ['SIGNOFF_NETLIST']}", f".include {netlist}")
     found = simulate("search", text, [*SEARCH_FIGURES, *DRAWS], "start")

@@ -119,7 +119,7 @@ def trim():
 
 def bench_sources(current):
     return [
-        "ical cal_source 0 0",
+        "rcal_idle cal_source vs_source 10k",
         "vbench xcol.s bench 0",
         f"ibench bench vs {current}",
         "rbench bench vs 1g",
@@ -140,7 +140,7 @@ ROUT_DECK = """throic transimpedance bench, output resistance at S
 .include {root}/benches/parts/pins.sp
 vgi_set vgi_set 0 {vgi}
 vgs_set vgs_set 0 {vgs}
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 vdetector vdet 0 {{vdet}}
 vphase_rst rst_source 0 0
 vphase_rstd rstd_source 0 {{vdd}}

@@ -32,6 +32,7 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-* calibration current source, pad and probe capacitance
+* calibration pin and its pad: held at VS through the calibration bus in use, sinking the trim's
+* current in a trim (each deck says which)
 ccal cal 0 2p
 vcal cal cal_source 0
