@@ -30,6 +30,17 @@ The bench current steps on 5 us into its line's reset and off 5 us into the next
 
 The reference's NB at the end of the ramp must lie within 5 mV of the highest operating point of the broken loop, or the bench stops. The loop of every run so far has one operating point, and NB after the ramp sits on it.
 
+## Samples
+
+The row's 30 samples were run at ss_cold and at tt (`signoff sim signoff/throic.toml start --corner CORNER -j 2`, extracted core). Every sample started, its reference's loop had one operating point, and NB after the ramp lay on it. Every sample missed column_start, for the reason given in the Calibration pad after power-up note.
+
+| corner at -40 C | NB after the ramp less the operating point, largest (mV) | start_mv (mV) | CPU a sample (s) |
+|---|---|---|---|
+| ss_cold | 0.11 | 5.36 to 5.52 | 61 to 83 |
+| tt | 0.15 | 5.34 to 5.44 | 101 to 117 |
+
+The 30 samples at ff_hot were not run.
+
 ## Step and co-simulation delay
 
 d_cosim runs Icarus only on accepted analog steps, so its delay must be at least the largest analog step. A delay of one clock period or more drops phase edges. A sequencer deck run for 1.3 ms kept all 240 edges of the first 20 lines at delays of 50, 75 and 90 ns, each shifted by the delay within 1.4 ns, while at 200 ns a whole SH pulse was lost within three lines and at 300 ns the first INTG fall went. A step longer than the delay (1 us against 90 ns) gave 134 time reversals in Icarus. The bench therefore runs at a 90 ns step with a 90 ns delay, taken from the built sequencer with only its delay changed.
