@@ -26,4 +26,6 @@ A trial copy of the bench in which CAL is driven from a source on the ramp at 0.
 
 ## Fix
 
-The fix belongs in the injection cell and is not made here. MC must stop conducting into the pad when CAL is not in use. Its gate on a calibration enable, held at VSS in use, would leave only MC's junction current on S, as the Calibration port note intends. A pad driven to a defined level in use would do the same from outside the column, but the datasheet gives CAL as open in use. Until then column_start stands in signoff/pending.
+CAL is held at VS in use, through the calibration bus that carries the trim's sink, where it was open. MC then has no voltage from S to CAL and its gate below both, so it carries nothing into the pad at power-up or after. In the trim the sink drives CAL as before. A calibration enable on MC's gate would do the same inside the column, but the tile has no rail for it, and an open pin tied to the summing node through a device is what failed.
+
+Every bench that runs the column in use ties CAL to the VS source through 10 kOhm (rcal_idle). The start bench with that tie gives start_mv 0.0118 mV at tt and -40 C (`signoff sim signoff/throic.toml start --corner tt --samples 0 --at temp=-40`, extracted core), with the reference at NB 196.58 mV after the ramp against its one operating point at 196.44 mV.
