@@ -8,6 +8,7 @@ RDD vdd_source vdd 2
 VDET vdet_source 0 {vdet}
 RDET vdet_source vdet 2
 VINJ vdd vdd_inj 0
+VDETINJ vdet vdet_inj 0
 XREF vdd 0 pb nb ref
 
 * S held at VS, the camera's bias pins, CAL open apart from the test sink
@@ -16,7 +17,7 @@ VGI vgi 0 0.25
 VGS vgs 0 0.8
 ICAL cal 0 0
 RCAL cal 0 1T
-XINJ s bola bols vgi vgs cal pb nb vdd_inj 0 vdet inj
+XINJ s bola bols vgi vgs cal pb nb vdd_inj 0 vdet_inj inj
 
 * bolometer stand-ins, 100 kOhm at 27 C and -2 %/K, disconnected through ROA and ROB
 VA bola active 0
@@ -33,7 +34,7 @@ VHB hold_blind 0 0.9
 RHB hold_blind bols 1e15
 
 .control
-foreach line 0 1
+foreach line 0 1 2
   if $line = 1
     option temp=125
     alter VDD dc=1.08
@@ -43,7 +44,16 @@ foreach line 0 1
     set nano = "_125c_1v08_na"
     set milli = "_125c_1v08_mv"
     set where = "at 125 C and 1.08 V"
-  else
+  end
+  if $line = 2
+    option temp=-40
+    set mohm = "_minus40c_1v08_mohm"
+    set volt = "_minus40c_1v08_v"
+    set nano = "_minus40c_1v08_na"
+    set milli = "_minus40c_1v08_mv"
+    set where = "at -40 C and 1.08 V"
+  end
+  if $line = 0
     set mohm = "_mohm"
     set volt = "_v"
     set nano = "_na"
@@ -99,15 +109,9 @@ foreach line 0 1
   let msc_gate = v(xinj.msc_gate)
   let booster_mi = 1e9*@n.xinj.xmib.nsg13_lv_nmos[ids]
   let booster_ms = 1e9*@n.xinj.xmsb.nsg13_lv_pmos[ids]
-  let booster_total = 1e6*i(VINJ)
-  if mi_drain < v(bola) + 0.1 or mi_drain > v(s) - 0.05 or ms_drain > v(bols) - 0.1 or ms_drain < v(s) + 0.02
-    echo inj_rout: an inner node left its range $where
-    quit 1
-  end
-  if booster_mi < 20 or booster_ms < 20
-    echo inj_rout: a booster is starved $where
-    quit 1
-  end
+  let booster_total = 1e6*(i(VINJ) + i(VDETINJ))
+  let ms_across = 1e3*(v(bols) - ms_drain)
+  let msc_across = 1e3*(ms_drain - v(s))
   echo vgi$volt = $vgi
   echo vgs$volt = $vgs
   echo v_active$milli = $&active
@@ -116,10 +120,20 @@ foreach line 0 1
   echo mic_gate$volt = $&mic_gate
   echo ms_drain$volt = $&ms_drain
   echo msc_gate$volt = $&msc_gate
+  echo ms_across$milli = $&ms_across
+  echo msc_across$milli = $&msc_across
   echo booster_mi$nano = $&booster_mi
   echo booster_ms$nano = $&booster_ms
   if $line = 0
     echo booster_total_ua = $&booster_total
+  end
+  if mi_drain < v(bola) + 0.1 or mi_drain > v(s) - 0.05 or ms_across < 100 or msc_across < 100
+    echo inj_rout: an inner node left its range $where
+    quit 1
+  end
+  if booster_mi < 20 or booster_ms < 20
+    echo inj_rout: a booster is starved $where
+    quit 1
   end
 
   * output resistance from a 10 mV step of S
