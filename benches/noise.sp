@@ -23,9 +23,9 @@ vphase_sh sh_source 0 0
 iprobe vs xcol.s dc 0 ac 1
 
 * bench-only DC paths for the integrating state, S returned to VS
-* 1e15 H against about 1 pF resonates near 5 mHz, far below the 1 Hz start of the sweep
-lpath_s xcol.s vs 1e15
-lpath_x xcol.out xcol.x 1e15
+* 1e17 H leaves the transimpedance as 1e19 and 1e21 H do down to the 10 mHz start of the sweep
+lpath_s xcol.s vs 1e17
+lpath_x xcol.out xcol.x 1e17
 btemperature die_temperature 0 v=temper
 
 * The reference has a second solution with PB about 0.15 V nearer VDD, which two unconverged operating points
@@ -61,10 +61,10 @@ destroy
 
 * transimpedance from S to AOUT, then the output noise at AOUT
 set wr_singlescale
-ac dec 20 1 100meg
+ac dec 20 10m 100meg
 wrdata noise_transimpedance.txt mag(v(aout))
 destroy
-noise v(aout) iprobe dec 20 1 100meg
+noise v(aout) iprobe dec 20 10m 100meg
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 .endc

@@ -6,7 +6,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from throic import MeasurementError
 from throic.figures import figures
-from throic.noise import integration_capacitance, integrator_density, readout_electrons, report
+from throic.noise import (RECORDED_STARTS_HZ, START_HZ, integration_capacitance, integrator_density,
+                          readout_electrons, report)
 from throic.series import read_columns
 
 CLAMP_F = 1.3e-12
@@ -40,11 +41,13 @@ def main():
         if not CINT_RANGE_F[0] <= cint <= CINT_RANGE_F[1]:
             raise MeasurementError(f"integration capacitance {cint:.4g} F, the probe did not reach S")
         density = integrator_density(frequency, density, transimpedance, cint)
-        total, parts = readout_electrons(frequency, density, cint, temperature, sampled_terms(cint))
+        total, parts = readout_electrons(frequency, density, cint, temperature, sampled_terms(cint), start=START_HZ)
+        others = [(start, readout_electrons(frequency, density, cint, temperature, sampled_terms(cint),
+                                            start=start)[0]) for start in RECORDED_STARTS_HZ]
     except (OSError, KeyError, MeasurementError) as error:
         sys.exit(f"noise: {error}")
     print(f"cint_pf = {cint * 1e12:.5g}")
-    report(total, parts)
+    report(total, parts, START_HZ, others)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ import numpy
 import pytest
 
 from throic import MeasurementError
-from throic.noise import (BOLTZMANN, ELECTRON, WINDOW_S, integration_capacitance, integrator_density, main,
-                          readout_electrons)
+from throic.noise import (BOLTZMANN, ELECTRON, WINDOW_S, band_from, integration_capacitance, integrator_density,
+                          main, readout_electrons, start_figure)
 
 CINT = 1.3e-12
 
@@ -126,3 +126,44 @@ def test_command_fails_on_a_missing_spectrum(tmp_path):
     with pytest.raises(SystemExit) as stop:
         main([str(tmp_path / "absent.txt"), "--cint", "1.3e-12", "--temperature", "27"])
     assert stop.value.code not in (0, None)
+
+
+def test_start_cuts_the_spectrum_at_a_known_variance():
+    # one spectrum from 0.01 Hz, read from 1 Hz and from 0.1 Hz, differs by one decade of 1/f current
+    coefficient = 1e-24
+    frequency, density = flicker_at_summing_node(coefficient, 0.01)
+    from_tenth, _ = readout_electrons(frequency, density, CINT, 27, start=0.1)
+    from_one, _ = readout_electrons(frequency, density, CINT, 27, start=1.0)
+    added = from_tenth ** 2 - from_one ** 2
+    assert added == pytest.approx(coefficient * WINDOW_S ** 2 * math.log(10) / ELECTRON ** 2, rel=0.02)
+    whole, _ = readout_electrons(*flicker_at_summing_node(coefficient, 1.0), CINT, 27)
+    assert from_one == pytest.approx(whole, rel=1e-3)
+
+
+def test_start_between_points_is_interpolated():
+    frequency, density = flicker_at_summing_node(1e-24, 0.01)
+    start, first = band_from(frequency, density, 0.3)[0][0], band_from(frequency, density, 0.3)[1][0]
+    assert start == 0.3
+    assert first == pytest.approx(math.sqrt(1e-24 / 0.3) / (2 * math.pi * 0.3 * CINT), rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [0.001, 1e9])
+def test_start_outside_the_spectrum_fails(start):
+    frequency, density = flicker_at_summing_node(1e-24, 0.01)
+    with pytest.raises(MeasurementError):
+        readout_electrons(frequency, density, CINT, 27, start=start)
+
+
+def test_start_figure_names():
+    assert start_figure(1.0) == "readout_from_1hz_e"
+    assert start_figure(0.01) == "readout_from_0p01hz_e"
+
+
+def test_command_reads_from_a_start(tmp_path, capsys):
+    frequency, density = flicker_at_summing_node(1e-24, 0.01)
+    table = tmp_path / "spectrum.txt"
+    table.write_text("\n".join(f"{f:.9e} {d:.9e}" for f, d in zip(frequency, density)))
+    main([str(table), "--cint", "1.3e-12", "--temperature", "27", "--start", "1"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected, _ = readout_electrons(frequency, density, CINT, 27, start=1.0)
+    assert float(printed["readout_e"]) == pytest.approx(expected, rel=1e-4)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools")
 
 from records import (columns_allowed, design_fingerprint, inl_residuals, layout_area_um2, layout_mim_um2,  # noqa: E402
                      linearity_currents, margin, model_outputs, netlist_mim_um2, parse_run, phases_deck, run_figures,
-                     stale, where, worst)
+                     noise_section, stale, where, worst)
 from throic import MeasurementError  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -242,3 +242,29 @@ def test_records_of_other_sources_are_listed():
 def test_record_conditions_read_as_units():
     assert where({"corner": "ss_cold", "at": {"temp": -40, "vdd": 1.08}}) == "ss_cold, -40 C, 1.08 V"
     assert where({"corner": "tt", "at": {}}) == "tt"
+
+
+def noise_record(temp, readout, from_one, from_hundredth):
+    return {"corner": "tt", "at": {"temp": temp}, "command": "signoff sim", "view": "schematic inj",
+            "verdicts": {"noise": "met", "noise_stretch": "missed"},
+            "figures": {"readout_e": readout, "readout_from_1hz_e": from_one, "readout_from_0p01hz_e": from_hundredth}}
+
+
+NOISE_ROWS = {"noise": {"name": "noise", "max": 30000, "unit": "e- rms"},
+              "noise_stretch": {"name": "noise_stretch", "max": 20000, "unit": "e- rms"}}
+
+
+def test_noise_starts_are_tabled_with_the_margin_of_their_row():
+    records = [noise_record(27, 21000, 19000, 23000), noise_record(85, 1, 1, 1), noise_record(125, 24000, 22000, 26000)]
+    lines, failures = noise_section(records, NOISE_ROWS)
+    assert not failures
+    assert "| tt | 125 | 22000 | 24000 | 26000 | 20.0 % |" in lines
+    assert "| tt | 27 | 19000 | 21000 | 23000 | -5.0 % |" in lines
+    assert not any(line.startswith("| tt | 85 | 1 | 1 | 1 |") for line in lines)
+
+
+def test_noise_record_without_a_start_fails():
+    record = noise_record(125, 24000, 22000, 26000)
+    del record["figures"]["readout_from_0p01hz_e"]
+    _, failures = noise_section([record], NOISE_ROWS)
+    assert any("readout_from_0p01hz_e" in failure for failure in failures)

@@ -16,6 +16,11 @@ POINTS_PER_DECADE = 100
 REFERENCE_HZ = 10e3
 SLOPE_TOLERANCE = 0.02
 
+# A camera's temporal noise is recorded over about 10 s of frames, so flicker noise below 0.1 Hz
+# shows as a drift of the mean rather than as readout noise. The records also give the other starts.
+START_HZ = 0.1
+RECORDED_STARTS_HZ = (1.0, 0.01)
+
 
 def window_weight(frequency, window):
     return 4 * numpy.sin(numpy.pi * frequency * window) ** 2
@@ -50,6 +55,22 @@ def integrated_variance(frequency, density, window):
         grid_power = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(power)))
         variance += 2 * numpy.trapezoid(grid_power, grid)
     return float(variance)
+
+
+def band_from(frequency, density, start):
+    """The spectrum from a start frequency up, with a point at the start interpolated log-log."""
+    frequency = numpy.asarray(checked(frequency, "frequency", least=2), dtype=float)
+    density = numpy.asarray(checked(density, "density", count=len(frequency)), dtype=float)
+    if numpy.any(frequency <= 0) or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must be positive and rising")
+    if numpy.any(density <= 0):
+        raise MeasurementError("the spectrum must be positive")
+    if not frequency[0] * (1 - 1e-9) <= start < frequency[-1]:
+        raise MeasurementError(f"the spectrum spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                               f"not from {start:.3g} Hz")
+    above = frequency > start
+    at_start = numpy.exp(numpy.interp(math.log(start), numpy.log(frequency), numpy.log(density)))
+    return numpy.concatenate(([start], frequency[above])), numpy.concatenate(([at_start], density[above]))
 
 
 def integration_capacitance(frequency, transimpedance, at=REFERENCE_HZ):
@@ -94,9 +115,11 @@ def integrator_density(frequency, density, transimpedance, cint, below=REFERENCE
     return numpy.where(frequency < below, density * ideal / magnitude, density)
 
 
-def readout_electrons(frequency, density, cint, temperature_c, sampled=(), window=WINDOW_S):
+def readout_electrons(frequency, density, cint, temperature_c, sampled=(), window=WINDOW_S, start=None):
     frequency = checked(frequency, "frequency", least=10)
     density = checked(density, "density", count=len(frequency))
+    if start is not None:
+        frequency, density = band_from(frequency, density, start)
     if cint <= 0 or window <= 0:
         raise MeasurementError("integration capacitance and window must be positive")
     kelvin = temperature_c + 273.15
@@ -112,11 +135,20 @@ def readout_electrons(frequency, density, cint, temperature_c, sampled=(), windo
     return total, parts
 
 
-def report(total, parts):
-    print("estimate from .noise in the integrating state, weighted by the 50 us window, plus kT/C terms")
+def start_figure(start):
+    """Name of the readout figure integrated from another start, readout_from_0p01hz_e for 0.01 Hz."""
+    return "readout_from_" + f"{start:g}".replace(".", "p") + "hz_e"
+
+
+def report(total, parts, start=None, others=()):
+    """Print the figure, its parts, and the totals from other starts as (start, total) pairs."""
+    band = f" from {start:g} Hz" if start is not None else ""
+    print(f"estimate from .noise in the integrating state{band}, weighted by the 50 us window, plus kT/C terms")
     for name, value in parts.items():
         print(f"noise_{name}_e = {value:.5g}")
     print(f"readout_e = {total:.5g}")
+    for other, value in others:
+        print(f"{start_figure(other)} = {value:.5g}")
 
 
 def parse_sampled(text):
@@ -134,13 +166,15 @@ def main(argv=None):
     parser.add_argument("--temperature", type=float, required=True, help="die temperature in C")
     parser.add_argument("--sampled", type=parse_sampled, action="append", default=[],
                         help="kT/C term as CAPACITANCE:GAIN, gain from sampled charge to input charge")
+    parser.add_argument("--start", type=float, help="lowest frequency in Hz, the spectrum's first by default")
     args = parser.parse_args(argv)
     try:
         frequency, density = read_columns(args.spectrum, 2)
-        total, parts = readout_electrons(frequency, density, args.cint, args.temperature, args.sampled)
+        total, parts = readout_electrons(frequency, density, args.cint, args.temperature, args.sampled,
+                                         start=args.start)
     except MeasurementError as error:
         sys.exit(f"noise: {error}")
-    report(total, parts)
+    report(total, parts, args.start)
 
 
 if __name__ == "__main__":

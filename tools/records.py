@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from throic import MeasurementError
 from throic.figures import figures
 from throic.inl import FULL_SCALE_V, inl_percent
+from throic.noise import RECORDED_STARTS_HZ, START_HZ, start_figure
 from throic.series import checked, least_squares, read_columns
 from throic.trim import NOMINAL_CODE, TrimRangeError, bank_from_netlist, pick_code, quantity, slope_mv_per_na
 from tz import HIGH_A, LOW_A
@@ -33,6 +34,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 STAGES = ("noise", "inl", "phases", "model", "mim")
 
 NOISE_TEMPERATURES = (-40, 0, 27, 85, 125)
+START_TEMPERATURES = (27, 125)
 TRIM_SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_TEMPERATURES = (-40, 27, 125)
 TRIM_CONDITION = {"temp": 27, "vdd": 1.2}
@@ -422,7 +424,7 @@ def run_stages(stages, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         pending = {}
         if "noise" in stages:
-            pending["noise"] = [pool.submit(simulate, run, ["readout_e", "cint_pf"]) for run in noise_runs()]
+            pending["noise"] = [pool.submit(simulate, run, ["readout_e", "cint_pf", *map(start_figure, RECORDED_STARTS_HZ)]) for run in noise_runs()]
         if "inl" in stages:
             pending["inl"] = [pool.submit(simulate, run, ["inl_pct"]) for run in inl_runs()]
         if "phases" in stages:
@@ -530,6 +532,28 @@ def noise_section(records, rows):
         if not verdict(record, "noise").startswith("met"):
             failures.append(f"noise at {record['corner']}, {temp} C: {fmt(record['figures']['readout_e'], 5)} e-, "
                             f"row noise {verdict(record, 'noise')}")
+    starts = sorted((*RECORDED_STARTS_HZ, START_HZ), reverse=True)
+    lines += ["", f"The rows integrate .noise from {START_HZ:g} Hz. The same runs integrated from the other starts "
+              f"give the figures below. The margin is that of the figure from {START_HZ:g} Hz against the row "
+              "judged at its temperature, the noise row at 125 C and the stretch row at 27 C, negative where it "
+              "misses.", "",
+              "| corner | temperature (C) | " + " | ".join(f"from {start:g} Hz (e- rms)" for start in starts)
+              + " | margin |",
+              "|---|---|" + "---|" * (len(starts) + 1)]
+    for record in records:
+        temp = record["at"]["temp"]
+        if temp not in START_TEMPERATURES or "error" in record:
+            continue
+        found = record["figures"]
+        names = ["readout_e" if start == START_HZ else start_figure(start) for start in starts]
+        if missing := [name for name in names if name not in found]:
+            failures.append(f"noise at {record['corner']}, {temp} C: no {', '.join(missing)} in its record")
+            continue
+        values = [found[name] for name in names]
+        row = noise if temp == 125 else stretch
+        share = margin(found["readout_e"], row) / row["max"]
+        lines.append(f"| {record['corner']} | {temp} | " + " | ".join(fmt(value, 5) for value in values)
+                     + f" | {100 * share:.1f} % |")
     return lines, failures
 
 
