@@ -21,9 +21,9 @@ N 880 400 940 400 {lab=VSS}
 N 940 400 960 400 {lab=VSS}
 N 80 -560 720 -560 {lab=BOLS}
 N 720 -560 760 -560 {lab=BOLS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -480 0 0 {name=MS l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -480 0 0 {name=MS l=6.32u w=12.65u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=4.301p ad=2.4035p ps=26.66u pd=13.41u}
 N 720 -510 720 -560 {lab=BOLS}
 N 720 -480 760 -480 {lab=BOLS}
 N 760 -480 760 -560 {lab=BOLS}
@@ -121,7 +121,7 @@ T {injection, regulated cascode} 460 330 0 0 0.3 0.3 {}
 T {boosters} 980 -470 0 0 0.3 0.3 {}
 T {boosters} 980 120 0 0 0.3 0.3 {}
 T {calibration} 220 -80 0 0 0.3 0.3 {}
-T {40 um2 against the leakage and 1/f noise budgets} 200 -530 0 0 0.2 0.2 {}
+T {80 um2 for 1/f noise against the leakage row, W/L = 2 as long as\nthe 3.5 uA at 125 C and 1.08 V leave MS in saturation} 200 -530 0 0 0.2 0.2 {}
 T {MS and MSC share one n-well tied to BOLS,\nso no well at VDD touches S} 440 -400 0 0 0.2 0.2 {}
 T {narrow drain on S, its junction in the BOLS well\nlimits the output resistance at 125 C} 440 -330 0 0 0.2 0.2 {}
 T {source and well on VDET, which carries no bolometer current,\nso VDD does not reach S through MS's drain} 980 -430 0 0 0.2 0.2 {}

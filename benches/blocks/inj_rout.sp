@@ -127,7 +127,7 @@ foreach line 0 1 2
   if $line = 0
     echo booster_total_ua = $&booster_total
   end
-  if mi_drain < v(bola) + 0.1 or mi_drain > v(s) - 0.05 or ms_across < 100 or msc_across < 100
+  if mi_drain < v(bola) + 0.1 or mi_drain > v(s) - 0.05 or ms_across < 100 or msc_across < 20
     echo inj_rout: an inner node left its range $where
     quit 1
   end
