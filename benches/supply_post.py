@@ -1,0 +1,28 @@
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from throic import MeasurementError
+from throic.series import read_columns
+from throic.supply import BAND_HZ, input_referred
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        frequency, per_volt = read_columns(folder / "supply_per_volt.txt", 2)
+        probe_frequency, per_ampere = read_columns(folder / "supply_per_ampere.txt", 2)
+        if probe_frequency != frequency:
+            raise MeasurementError("the two sweeps are not on one frequency grid")
+        worst, at = input_referred(frequency, per_volt, per_ampere)
+    except MeasurementError as error:
+        sys.exit(f"supply: {error}")
+    print(f"worst of VDD referred to S from {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")
+    print(f"na_per_v = {worst * 1e9:.5g}")
+    print(f"worst_hz = {at:.5g}")
+
+
+if __name__ == "__main__":
+    main()
