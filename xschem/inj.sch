@@ -10,12 +10,9 @@ C {iopin.sym} 80 -560 0 1 {name=p3 lab=BOLS}
 C {ipin.sym} 80 200 0 0 {name=p4 lab=VGI}
 C {ipin.sym} 80 -480 0 0 {name=p5 lab=VGS}
 C {iopin.sym} 80 80 0 1 {name=p6 lab=CAL}
-C {ipin.sym} 80 -100 0 0 {name=p7 lab=PB}
 C {ipin.sym} 80 -270 0 0 {name=p8 lab=NB}
-C {iopin.sym} 80 -640 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 80 400 0 1 {name=p10 lab=VSS}
 C {iopin.sym} 80 -720 0 1 {name=p11 lab=VDET}
-N 80 -640 160 -640 {lab=VDD}
 N 80 400 880 400 {lab=VSS}
 N 880 400 940 400 {lab=VSS}
 N 940 400 960 400 {lab=VSS}
@@ -105,17 +102,42 @@ N 780 60 760 60 {lab=mic_gate}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 50 0 0 {name=MIP l=8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-N 80 -100 810 -100 {lab=PB}
-N 810 -100 810 50 {lab=PB}
-N 810 50 840 50 {lab=PB}
-N 880 20 920 20 {lab=VDD}
-N 880 50 920 50 {lab=VDD}
-N 920 50 920 20 {lab=VDD}
-C {lab_pin.sym} 920 20 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N 810 50 840 50 {lab=mip_gate}
+C {lab_pin.sym} 810 50 0 0 {name=l13 sig_type=std_logic lab=mip_gate}
+N 880 20 920 20 {lab=VDET}
+N 880 50 920 50 {lab=VDET}
+N 920 50 920 20 {lab=VDET}
+C {lab_pin.sym} 920 20 0 1 {name=l7 sig_type=std_logic lab=VDET}
 C {lab_wire.sym} 800 -410 0 0 {name=l8 sig_type=std_logic lab=ms_drain}
 C {lab_wire.sym} 820 -340 0 0 {name=l9 sig_type=std_logic lab=msc_gate}
 C {lab_wire.sym} 800 140 0 0 {name=l10 sig_type=std_logic lab=mi_drain}
 C {lab_wire.sym} 830 90 0 0 {name=l11 sig_type=std_logic lab=mic_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 50 0 0 {name=MID l=8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+N 1580 20 1620 20 {lab=VDET}
+N 1580 50 1620 50 {lab=VDET}
+N 1620 50 1620 20 {lab=VDET}
+C {lab_pin.sym} 1620 20 0 1 {name=l14 sig_type=std_logic lab=VDET}
+N 1580 80 1580 100 {lab=mip_gate}
+N 1580 100 1520 100 {lab=mip_gate}
+N 1520 100 1520 50 {lab=mip_gate}
+N 1520 50 1540 50 {lab=mip_gate}
+N 1580 100 1580 130 {lab=mip_gate}
+C {lab_wire.sym} 1540 100 0 0 {name=l15 sig_type=std_logic lab=mip_gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 160 0 0 {name=MIN l=8u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.38p ad=2.38p ps=14.68u pd=14.68u}
+N 1540 160 1500 160 {lab=NB}
+C {lab_pin.sym} 1500 160 0 0 {name=l16 sig_type=std_logic lab=NB}
+N 1580 190 1580 210 {lab=VSS}
+N 1580 160 1620 160 {lab=VSS}
+N 1620 160 1620 210 {lab=VSS}
+N 1580 210 1620 210 {lab=VSS}
+C {lab_pin.sym} 1620 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {booster bias} 1480 -40 0 0 0.3 0.3 {}
+T {7/8 of a reference unit from NB, about 0.2 uA at tt,\nso that MIB holds MI's drain where the PB-fed copy did} 1640 170 0 0 0.2 0.2 {}
+T {matches MIP} 1640 60 0 0 0.2 0.2 {}
 T {skimming, regulated cascode} 460 -620 0 0 0.3 0.3 {}
 T {injection, regulated cascode} 460 330 0 0 0.3 0.3 {}
 T {boosters} 980 -470 0 0 0.3 0.3 {}
@@ -131,4 +153,4 @@ T {little capacitance and leakage on S} 220 30 0 0 0.2 0.2 {}
 T {narrow drain on S, L = 1 um for gain} 460 100 0 0 0.2 0.2 {}
 T {200 um2 for 1/f noise} 460 230 0 0 0.2 0.2 {}
 T {holds MI drain between 0.31 V at ff_hot and 0.43 V at ss_cold,\n0.6 um2 of gate on the island} 980 150 0 0 0.2 0.2 {}
-T {1.25 reference units, about 0.2 uA at tt} 980 40 0 0 0.2 0.2 {}
+T {copies MID on VDET, so that no bias in the cell is referred to VDD} 980 40 0 0 0.2 0.2 {}

@@ -7,7 +7,6 @@ VDD vdd_source 0 {vdd}
 RDD vdd_source vdd 2
 VDET vdet_source 0 {vdet}
 RDET vdet_source vdet 2
-VINJ vdd vdd_inj 0
 VDETINJ vdet vdet_inj 0
 XREF vdd 0 pb nb ref
 
@@ -17,7 +16,7 @@ VGI vgi 0 0.25
 VGS vgs 0 0.8
 ICAL cal 0 0
 RCAL cal 0 1T
-XINJ s bola bols vgi vgs cal pb nb vdd_inj 0 vdet_inj inj
+XINJ s bola bols vgi vgs cal nb 0 vdet_inj inj
 
 * bolometer stand-ins, 100 kOhm at 27 C and -2 %/K, disconnected through ROA and ROB
 VA bola active 0
@@ -109,7 +108,7 @@ foreach line 0 1 2
   let msc_gate = v(xinj.msc_gate)
   let booster_mi = 1e9*@n.xinj.xmib.nsg13_lv_nmos[ids]
   let booster_ms = 1e9*@n.xinj.xmsb.nsg13_lv_pmos[ids]
-  let booster_total = 1e6*(i(VINJ) + i(VDETINJ))
+  let booster_total = 1e6*i(VDETINJ)
   let ms_across = 1e3*(v(bols) - ms_drain)
   let msc_across = 1e3*(ms_drain - v(s))
   echo vgi$volt = $vgi
