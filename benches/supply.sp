@@ -54,14 +54,16 @@ destroy
 * AC on the column's VDD alone, VDET, the phases and the pins held
 set wr_singlescale
 alter vsupply ac = 1
-ac dec 20 10m 1meg
-wrdata supply_per_volt.txt mag(v(aout))
+ac dec 20 1 1meg
+wrdata supply_per_volt.txt mag(v(xcol.out))
+wrdata supply_per_volt_aout.txt mag(v(aout))
 destroy
 
 * probe current at S, VDD held
 alter vsupply ac = 0
 alter iprobe ac = 1
-ac dec 20 10m 1meg
-wrdata supply_per_ampere.txt mag(v(aout))
+ac dec 20 1 1meg
+wrdata supply_per_ampere.txt mag(v(xcol.out))
+wrdata supply_per_ampere_aout.txt mag(v(aout))
 .endc
 .end

@@ -10,7 +10,7 @@ CINT = 1.3e-12
 
 
 def sweep():
-    frequency = numpy.logspace(-2, 6, 161)
+    frequency = numpy.logspace(-1, 6, 141)
     per_ampere = 1 / (2 * math.pi * frequency * CINT)
     return frequency, per_ampere
 
@@ -44,7 +44,7 @@ def test_outside_the_band_is_ignored():
 
 def test_sweep_short_of_the_band_fails():
     frequency, per_ampere = sweep()
-    keep = frequency >= 1
+    keep = frequency >= 10
     with pytest.raises(MeasurementError):
         input_referred(frequency[keep], 1e-9 * per_ampere[keep], per_ampere[keep])
 

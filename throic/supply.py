@@ -1,14 +1,14 @@
 import numpy
 
 from throic import MeasurementError
-from throic.noise import START_HZ, WINDOW_S
+from throic.noise import WINDOW_S
 from throic.series import checked
 
-# Ripple slower than the noise figure's start drifts the mean of every line. The weight of a ripple on
-# the difference of two samples a window apart, 4 sin^2(pi f T), peaks at 1 / (2 T), and above it a
-# ripple current at S is averaged within the window. The rise of the ratio above 10 kHz is VDD reaching
-# AOUT through the follower and the op-amp's output, not S.
-BAND_HZ = (START_HZ, 1 / (2 * WINDOW_S))
+# Below 1 Hz the AC solution of the integrating state follows the leakage conductances at X and S (a
+# resonance near 0.2 Hz at 125 C) that a column reset every line never reaches, and a slower ripple is a
+# constant through one window. The weight of a ripple on the difference of two samples a window apart,
+# 4 sin^2(pi f T), peaks at 1 / (2 T), and above it a ripple current at S averages out within the window.
+BAND_HZ = (1.0, 1 / (2 * WINDOW_S))
 
 
 def input_referred(frequency, per_volt, per_ampere, band=BAND_HZ):
