@@ -8,7 +8,7 @@ The records were written from the work tree at commit d95c6a4. Each record keeps
 
 ## Noise over temperature
 
-Run on 2026-12-23.
+Run on 2026-12-23 at commit 51bb753 with `python3 tools/records.py --only noise --jobs 2`.
 
 Readout noise from the noise bench at each corner's process, supply and passives with the die temperature set by `--at temp`. ngspice has no periodic noise analysis, so each figure is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. It is not a noise measurement of the clocked circuit. The specification's limit is at most 30000 e- rms at 125 C and its stretch goal at most 20000 e- rms at 27 C. signoff holds every run to both, and this table gives its verdicts.
 
@@ -16,21 +16,32 @@ Every run simulated extracted opamp, cbank, cclamp, switches, schematic ref, inj
 
 | corner | temperature (C) | readout_e (e- rms) | noise row | stretch row | run |
 |---|---|---|---|---|---|
-| tt | -40 | 19399 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=-40 --out build/records/noise/tt_-40 -j 1` |
-| tt | 0 | 20228 | met | missed | `signoff sim signoff/throic.toml noise --corner tt --at temp=0 --out build/records/noise/tt_0 -j 1` |
-| tt | 27 | 20703 | met | missed | `signoff sim signoff/throic.toml noise --corner tt --at temp=27 --out build/records/noise/tt_27 -j 1` |
-| tt | 85 | 21540 | met | missed | `signoff sim signoff/throic.toml noise --corner tt --at temp=85 --out build/records/noise/tt_85 -j 1` |
-| tt | 125 | 21997 | met | missed | `signoff sim signoff/throic.toml noise --corner tt --at temp=125 --out build/records/noise/tt_125 -j 1` |
-| ss_cold | -40 | 19955 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=-40 --out build/records/noise/ss_cold_-40 -j 1` |
-| ss_cold | 0 | 20779 | met | missed | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=0 --out build/records/noise/ss_cold_0 -j 1` |
-| ss_cold | 27 | 21249 | met | missed | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=27 --out build/records/noise/ss_cold_27 -j 1` |
-| ss_cold | 85 | 22073 | met | missed | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=85 --out build/records/noise/ss_cold_85 -j 1` |
-| ss_cold | 125 | 22519 | met | missed | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=125 --out build/records/noise/ss_cold_125 -j 1` |
-| ff_hot | -40 | 18867 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=-40 --out build/records/noise/ff_hot_-40 -j 1` |
-| ff_hot | 0 | 19693 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=0 --out build/records/noise/ff_hot_0 -j 1` |
-| ff_hot | 27 | 20168 | met | missed | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=27 --out build/records/noise/ff_hot_27 -j 1` |
-| ff_hot | 85 | 21008 | met | missed | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=85 --out build/records/noise/ff_hot_85 -j 1` |
-| ff_hot | 125 | 21470 | met | missed | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=125 --out build/records/noise/ff_hot_125 -j 1` |
+| tt | -40 | 16601 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=-40 --out build/records/noise/tt_-40 -j 1` |
+| tt | 0 | 17376 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=0 --out build/records/noise/tt_0 -j 1` |
+| tt | 27 | 17830 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=27 --out build/records/noise/tt_27 -j 1` |
+| tt | 85 | 18650 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=85 --out build/records/noise/tt_85 -j 1` |
+| tt | 125 | 19097 | met | met | `signoff sim signoff/throic.toml noise --corner tt --at temp=125 --out build/records/noise/tt_125 -j 1` |
+| ss_cold | -40 | 17034 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=-40 --out build/records/noise/ss_cold_-40 -j 1` |
+| ss_cold | 0 | 17801 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=0 --out build/records/noise/ss_cold_0 -j 1` |
+| ss_cold | 27 | 18249 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=27 --out build/records/noise/ss_cold_27 -j 1` |
+| ss_cold | 85 | 19061 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=85 --out build/records/noise/ss_cold_85 -j 1` |
+| ss_cold | 125 | 19506 | met | met | `signoff sim signoff/throic.toml noise --corner ss_cold --at temp=125 --out build/records/noise/ss_cold_125 -j 1` |
+| ff_hot | -40 | 16193 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=-40 --out build/records/noise/ff_hot_-40 -j 1` |
+| ff_hot | 0 | 16967 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=0 --out build/records/noise/ff_hot_0 -j 1` |
+| ff_hot | 27 | 17422 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=27 --out build/records/noise/ff_hot_27 -j 1` |
+| ff_hot | 85 | 18235 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=85 --out build/records/noise/ff_hot_85 -j 1` |
+| ff_hot | 125 | 18684 | met | met | `signoff sim signoff/throic.toml noise --corner ff_hot --at temp=125 --out build/records/noise/ff_hot_125 -j 1` |
+
+The rows integrate .noise from 0.1 Hz. The same runs integrated from the other starts give the figures below. The margin is that of the figure from 0.1 Hz against the row judged at its temperature, the noise row at 125 C and the stretch row at 27 C, negative where it misses.
+
+| corner | temperature (C) | from 1 Hz (e- rms) | from 0.1 Hz (e- rms) | from 0.01 Hz (e- rms) | margin |
+|---|---|---|---|---|---|
+| tt | 27 | 16522 | 17830 | 19049 | 10.8 % |
+| tt | 125 | 17783 | 19097 | 20345 | 36.3 % |
+| ss_cold | 27 | 16896 | 18249 | 19509 | 8.8 % |
+| ss_cold | 125 | 18144 | 19506 | 20782 | 35.0 % |
+| ff_hot | 27 | 16160 | 17422 | 18600 | 12.9 % |
+| ff_hot | 125 | 17420 | 18684 | 20061 | 37.7 % |
 
 ## Linearity on transistors
 

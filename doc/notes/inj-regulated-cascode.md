@@ -15,6 +15,8 @@ The halo-implanted lv NMOS keeps an Early voltage of about 4 V even at L = 10 um
 
 ## Design
 
+The sizes and ports below are those of today's cell; the results further down are those of the first regulated cell, with MIP on VDD and MSB on VDD. The booster supplies are in their own note.
+
 S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate is set by a one-transistor booster. The booster senses the inner node and holds it at its own gate-source voltage, so the cascode's gain is multiplied by the booster's. MIB is fed from the reference's PB through MIP, and MSB is loaded by MSN from NB. MS and its cascode MSC share one n-well tied to BOLS, so no well at VDD touches S. MC stays as the calibration sink from S to CAL.
 
 | port | function |
@@ -24,16 +26,19 @@ S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate i
 | BOLS | blind bolometer, 50 mV below VDET, and the well of MS and MSC |
 | VGI, VGS | injection and skimming gate bias from the camera |
 | CAL | calibration sink, open in use |
-| PB, NB | gates of the reference's PMOS and NMOS diodes |
-| VDD, VSS | supplies |
+| NB | gate of the reference's NMOS diode |
+| VSS | ground |
+| VDET | detector supply, which feeds both boosters |
 
 | device | W / L (um) | reason |
 |---|---|---|
 | MI | 20 / 10, 2 fingers | 200 um2 for 1/f noise |
 | MIC | 2 / 1 | narrow drain on S, L = 1 um for gain |
 | MIB | 0.15 / 4 | sets MI's drain level, small gate on the island |
-| MIP | 10 / 8 | 1.25 reference units |
-| MS | 10 / 4 | 40 um2 against the leakage and 1/f noise budgets |
+| MIP | 10 / 8 | copies MID on VDET |
+| MID | 10 / 8 | diode of the booster's mirror, matches MIP |
+| MIN | 7 / 8 | 7/8 of a reference unit from NB |
+| MS | 12.65 / 6.32, 2 fingers | 80 um2 for 1/f noise, W/L = 2 for its headroom at 125 C |
 | MSC | 4 / 0.25 | narrow drain on S, low source-gate voltage despite its back bias |
 | MSB | 1 / 0.5 | low source-gate voltage with 0.5 um2 of gate on the island |
 | MSN | 9 / 8 | about 0.2 uA from NB |
