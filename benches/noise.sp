@@ -9,7 +9,7 @@ throic noise bench, integrating with the sample-and-hold tracking, pair held at 
 .include $ROOT/spice/throic_column.sp
 .param code=16 hold=1 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 .include $ROOT/benches/parts/static_bench.sp
 
 * phases, reset for the bias search and then integrating
@@ -28,8 +28,8 @@ lpath_s xcol.s vs 1e17
 lpath_x xcol.out xcol.x 1e17
 btemperature die_temperature 0 v=temper
 
-* The reference has a second solution with PB about 0.15 V nearer VDD, which two unconverged operating points
-* of the bias search left in place at ss_cold. The nodesets start every search step near the intended one.
+* The first operating point of the bias search fails at ss and 27 C without a start near the reference's
+* point (gmin and source stepping both gave up), so it is given one. The circuit has no other point there.
 .nodeset v(xcol.pb)={vdd-0.4} v(xcol.nb)=0.15
 .include $ROOT/benches/parts/bias_search.sp
 
@@ -47,7 +47,7 @@ alter vphase_sh dc = supply
 op
 let out_level = v(xcol.out)
 let s_offset = (v(xcol.s) - v(vs)) * 1e3
-let residual = i(vs_source) * 1e12
+let residual = i(lpath_s) * 1e12
 let die = v(die_temperature)
 echo "out_v = $&out_level"
 echo "s_less_vs_mv = $&s_offset"

@@ -13,7 +13,7 @@ throic power bench, one whole line from the operating point, pair disconnected, 
 .include $ROOT/benches/parts/pins.sp
 .include $ROOT/benches/parts/column_bench.sp
 .include $ROOT/benches/parts/open_pair.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 
 .options method=gear reltol=1e-4
 .tran 20n {first + line + 1u} 0 20n

@@ -9,7 +9,7 @@ throic supply bench, AC on VDD in the integrating state with the sample-and-hold
 .include $ROOT/spice/throic_column.sp
 .param code=16 hold=1 quiet=1 vgi_start=0.45 vgs_start=0.75
 .include $ROOT/benches/parts/pins.sp
-ical cal_source 0 0
+rcal_idle cal_source vs_source 10k
 .include $ROOT/benches/parts/static_bench.sp
 
 * phases, reset for the bias search and then integrating
@@ -26,6 +26,8 @@ iprobe vs xcol.s dc 0 ac 0
 lpath_s xcol.s vs 1e17
 lpath_x xcol.out xcol.x 1e17
 
+* The first operating point of the bias search fails at ss and 27 C without a start near the reference's
+* point (gmin and source stepping both gave up), so it is given one. The circuit has no other point there.
 .nodeset v(xcol.pb)={vdd-0.4} v(xcol.nb)=0.15
 .include $ROOT/benches/parts/bias_search.sp
 
