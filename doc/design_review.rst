@@ -191,3 +191,97 @@ Third review
    * - The movement of S at 8 nA was 2.57 mV at ss_cold against its 2.5 mV share. The plan's own terms (0.5 us of float on about 3 pF, the velocity error over a gain-bandwidth near 1 MHz, RST's on-resistance) sum to about 2.6 mV, so the share was never met by the plan.
      - The share is resized, not the limit it serves. The plan sets 2.5 mV against 125 MOhm at S for at most 20 pA of error current (Architecture, Operation). The budget now holds that error current, the movement over the measured output resistance at S at 125 C. A 1.8 pF clamp capacitor met 2.5 mV and lowered the leakage, and was not taken for its 333 um2 more MIM a column (Summing-node movement).
 
+
+Fourth review
+-------------
+
+The built column was reviewed again for operation in an array of 640 columns, and the plan's sections on the array, the noise bandwidth and the second range were reviewed before design work. Figures are from `signoff sim` at the named corner on the drawn core extracted, with the reference, the injection cell and the follower from their schematics, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B-1
+     - The skimming booster's source was on VDD, so 1 V of VDD ripple read as 15.7 nA at S at tt.
+     - blocker
+     - Both boosters are fed from VDET, a quiet rail with no bolometer current: MSB's source and well, and MIP as a mirror of a diode fed from NB (Injection booster supplies note).
+     - supply_rejection: 1.46, 1.25 and 1.46 nA/V at tt, ss_cold and ff_hot, read at OUT from 1 Hz to 10 kHz (Supply rejection note).
+   * - B-2, DR-19
+     - With VS, VREF and VRST at 1 kOhm and 1 nF for 640 columns, a dark line after full scale read 0.86 mV high at tt and 1.35 mV at ss_cold, code 31.
+     - blocker
+     - EMPTY joins P to the column's VS node while RST holds S there, before PRST closes, so every line takes the same charge from VRST. CLAMP rises at count 3 and RSTD falls at count 12 (Line memory note).
+     - line_memory at codes 0, 16 and 31: at most 0.049 mV at tt, 0.162 mV at ss_cold, 0.031 mV at ff_hot.
+   * - B-3
+     - The mismatch of MI and MS leaves each column a dark current of several nA with the pins at the nominal null, and the datasheet gave no VGS range or step.
+     - major
+     - VGS is each column's own pin, with its range, step and noise limit in the datasheet (Bias pins).
+     - dark bench, 30 samples: 2.33 nA sigma at tt and 27 C, 12.0 nA at ff_hot and 125 C. sensitivity bench at every corner.
+   * - B-4, DR-23
+     - Start-up was shown on the reference alone, and 30 samples bound a column's failure rate only below 10 %.
+     - major
+     - The whole column starts on the 1 ms ramp with its sequencer. The reference and its leg start with every device 4.5 sigma in its worst direction (Start-up record note). The open CAL pad charged from S after power-up and moved the first lines by 5.4 mV, so CAL is held at VS in use (Calibration pad note).
+     - column_start, 30 samples at each corner; 0.012 mV at tt and 0.016 mV at ff_hot without mismatch. make records, start at 4.5 sigma at ss_cold and ff_hot.
+   * - B-5, DR-22
+     - MS's flicker noise set the noise rows, 21,997 e- at 125 C from 1 Hz, with no margin from 0.1 Hz.
+     - major
+     - MS is 12.65 / 6.32 um on two fingers, 80 um2 at W/L 2; lower W/L cost its headroom (Noise from a tenth of a hertz note).
+     - noise from 0.1 Hz at 125 C: 19,097 to 19,506 e-; noise_stretch met at 17,422 to 18,249 e-; leakage 10.0 pA at ff_hot.
+   * - B-6
+     - The noise figure started at 1 Hz with no stated reason, where each decade lower adds about 9,600 e- in quadrature.
+     - major
+     - .noise is integrated from 0.1 Hz, the reciprocal of 10 s of frames, and the records give 1 Hz and 0.01 Hz as well.
+     - noise bench; doc/records.md.
+   * - B-7
+     - Tests compared femtofarads with an absolute tolerance of 1 pF, so doubled bit weights, m= ignored or a doubled area term passed.
+     - major
+     - Capacitances are compared in fF and currents in pA or nA, with cases for m= and a flat output spectrum.
+     - tests/test_trim.py, test_model.py, test_noise.py: each of those mutations fails a test.
+   * - B-8
+     - The startup and offset rows were labelled with the whole column's view.
+     - minor
+     - tools/results_table.py gives each row the view of its bench.
+     - tests/test_results_table.py.
+   * - B-9
+     - The bias search nulled the current in the VS pin during reset, and the 10 pA lines carried about 0.2 nA at ff_hot.
+     - major
+     - The search nulls the dark current into S while integrating, read from the charge on Cint in the middle of the integration (Bias search note). Every column bench prints its dark current, and inl and model stop above 20 pA.
+     - inl: 2.0 pA at ss_cold and 14.5 pA at ff_hot; model: -17 pA at ff_hot and 0.9 pA at ss_cold.
+   * - B-10
+     - No fault entry showed that a figure of the model moves.
+     - minor
+     - model_function rows on the model's own held output, and a second entry for the follower's well fault that fails model_function.
+     - the faults stage of `signoff run signoff/throic.toml`.
+   * - B-11
+     - The column has no drawn top level, width or abstract.
+     - blocker
+     - The tile is the next piece of work; it stands in signoff/pending.
+     - signoff/pending.
+   * - B-12
+     - The column's MIM was not stated for an array.
+     - minor
+     - The datasheet gives 1.08 mm2 for 320 columns and 2.16 mm2 for 640 against the kit's recommended 174,800 um2.
+     - doc/datasheet.md, MIM area.
+   * - B-13
+     - README plot, kit error, stale tables, overrange, power at tt alone and the trim's conditions.
+     - minor
+     - `make sim` writes doc/frame_tt.png, a missing kit stops the build with its path, and the datasheet gives overrange, power at every corner and the trim's conditions.
+     - `make netlists` with PDK_ROOT set to a wrong path.
+   * - B-14
+     - Line timing offsets and the 50 us window were typed in several benches and scripts.
+     - minor
+     - benches/parts/timing.sp holds every offset, and throic/timing.py reads it for the scripts.
+     - tests/test_timing.py.
+   * - DR-20
+     - The skimming booster moved to BOLS would put MS's drain below S at ss_cold and send its current through the blind bolometer.
+     - blocker
+     - The booster sits on VDET. MSC still has only 45 mV across it at ss_cold, where the MS path reads 125 GOhm.
+     - inj_rout: each path at least 481 MOhm at 1.08 V and 125 C, above 79 GOhm at -40 C.
+   * - DR-21
+     - Three bank copies parked on S in the low range would lower the feedback factor to 0.15.
+     - major
+     - The second range is the next piece of work, with its top plates joined to S through a switch.
+     - signoff/pending (range).

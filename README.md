@@ -46,7 +46,7 @@ Figures from the signoff run of .ci/run on a clean clone on 2026-12-23 at commit
 | sequencer_derate | at least 5 | % | tt: 5 | routed block | met |
 <!-- end of results table -->
 
-The plot below is doc/frame_tt.png, made by `make sim` (tools/plot_frame.py on the frame bench at tt, schematic): a warm-up line, a dark line and a line at 8 nA, with the held output read 2 us after each hold.
+The plot below is doc/frame_tt.png, which `make sim` writes (tools/plot_frame.py on the frame bench at tt, with the drawn core extracted and the reference, the injection cell and the follower from their schematics): two lines of bias search, a dark line and a line at 8 nA, with the held output read 2 us after each hold.
 
 ![OUT and AOUT over three lines at tt](doc/frame_tt.png)
 
@@ -70,12 +70,14 @@ The op-amp, the integration capacitor bank, the clamp capacitor and the switches
 | port | level | use |
 |---|---|---|
 | VDD, VSS | 1.08 to 1.32 V, 0 V | supply |
+| VDET | VDD | detector supply, shared, also feeds the injection cell's boosters |
 | VS | 0.60 V | reset level of the summing node S |
 | VREF | 0.40 V | op-amp reference, level of X |
 | VRST | 0.18 V | start level of OUT, held on P through reset |
-| VGI, VGS | set by the camera | gates of the injection and skimming devices, 50 mV on each bolometer, no net dark current at S |
+| VGI | set by the camera, shared | gate of the injection device, 50 mV on the active bolometer |
+| VGS | set by the camera for each column | gate of the skimming device, no dark current into S while integrating |
 | BOLA, BOLS | 0.05 V, VDET - 0.05 V | active and blind bolometer |
-| CAL | open in use | calibration sink into S for the trim |
+| CAL | held at VS in use | calibration sink from S for the trim |
 | RST, RSTD, CLAMP, INTG, SH | digital, from the sequencer | phases, buffered inside the column (RSTD high turns the dummy off) |
 | TRIM[4:0] | digital | gain trim, code 16 gives 1.300 pF |
 | AOUT | 0.2 to 0.9 V | held output to the ADC, sampled 1 to 3 us after SH falls |
@@ -83,7 +85,7 @@ The op-amp, the integration capacitor bank, the clamp capacitor and the switches
 ## Use
 
 ```
-make sim     # the column at the typical corner, three lines, and build/frame.png of OUT and AOUT
+make sim     # the column at the typical corner, four lines, and doc/frame_tt.png of OUT and AOUT
 make test    # measurement and trim tests
 make blocks  # block benches at the three corners, and doc/blocks.md
 make layout  # the drawn blocks into build/layout

@@ -35,10 +35,10 @@ Port names are those of the subcircuit throic_column in spice/throic_column.sp, 
 | VREF | bias input | 0.40 V | op-amp reference, level of X |
 | VRST | bias input | 0.18 V | start level of OUT, held on the bottom plate P through reset |
 | VGI | bias input | set by the camera | gate of the injection device MI and of the calibration device MC |
-| VGS | bias input | set by the camera | gate of the skimming device MS |
+| VGS | bias input | set by the camera for each column | gate of the skimming device MS, the column's own offset correction |
 | BOLA | analog | 0.05 V | active bolometer, whose other end is at ground |
 | BOLS | analog | VDET less 0.05 V | blind bolometer, whose other end is at VDET |
-| CAL | analog input | open in use | calibration current into S through MC, for the trim |
+| CAL | analog input | held at VS in use, sinks the trim current in the trim | calibration current from S through MC |
 | RST | digital input | 0 V or VDD | reset switch on S, high closes |
 | RSTD | digital input | 0 V or VDD | dummy of RST, high turns it off; with RST high it also closes EMPTY from P to VS |
 | CLAMP | digital input | 0 V or VDD | CLAMP switch from X to OUT, high closes; PRST from P to VRST closes with CLAMP once EMPTY is open |
@@ -47,7 +47,7 @@ Port names are those of the subcircuit throic_column in spice/throic_column.sp, 
 | TRIM4, TRIM3, TRIM2, TRIM1, TRIM0 | digital input | 0 V or VDD, static | gain trim, TRIM4 the most significant bit |
 | AOUT | analog output | 0.2 to 0.9 V | held output to the column ADC |
 
-VS, VREF and VRST are shared by all columns. Each is driven from at most 1 kOhm with at least 1 nF of decoupling for 640 columns, the load under which the line_memory row is met. The other benches drive them through 1 kOhm with 10 pF, and VGI and VGS through 10 kOhm with 10 pF. VGI and VGS are set at each temperature for 50 mV across each bolometer and no net dark current at S. The phase inputs are buffered inside the column. Code 0 of the trim gives 16 % less capacitance than code 16 and code 31 gives 15 % more, in steps of 1 %.
+VDET, VS, VREF, VRST and VGI are shared by all columns, and VGS, BOLA, BOLS and CAL belong to one column. VS, VREF and VRST are each driven from at most 1 kOhm with at least 1 nF of decoupling for 640 columns, the load under which the line_memory row is met. Each column takes the same charge from VRST in every line, Cint times VS less VRST (0.55 pC at code 16), because Cint is emptied into the column's own VS node before PRST closes. The other benches drive these pins through 1 kOhm with 10 pF, and VGI and VGS through 10 kOhm with 10 pF. VGI is set at each temperature for the active bolometer's bias and VGS for no dark current into S while integrating. CAL must not float in use: an open pad charges from S through MC for milliseconds after power-up. The phase inputs are buffered inside the column. Code 0 of the trim gives 16 % less capacitance than code 16 and code 31 gives 15 % more, in steps of 1 %.
 
 ## Operating conditions
 
@@ -63,7 +63,19 @@ VS, VREF and VRST are shared by all columns. Each is driven from at most 1 kOhm 
 | held full scale | 0.3 V above the dark output |
 | transimpedance after trim | 37.5 mV/nA |
 | bias across each bolometer | 50 mV |
-| load on AOUT | 0.5 pF, sampled 1 to 3 us after SH falls |
+| load on AOUT | 0.5 pF |
+
+## Bias pins
+
+VGS is each column's own pin, because the mismatch of the injection and skimming devices leaves each column a dark current of its own with VGI and VGS at the nominal null. The dark bench gives its spread over 30 mismatch samples, and the sensitivity bench the current that each pin moves at S (`signoff sim signoff/throic.toml dark --corner CORNER --samples 30` and `signoff sim signoff/throic.toml sensitivity --corner CORNER`, extracted core, reference, injection cell and follower from their schematics, at the merge of these benches).
+
+| corner | temperature (C) | nominal VGS (V) | dark current sigma (nA) | VGI, VGS, VDET (nA/mV) | noise limit of VGI, VGS, VDET (uV rms in 10 kHz) |
+|---|---|---|---|---|---|
+| tt | 27 | 0.767 | 2.33 | -5.20, -4.95, 4.95 | 5.85, 6.15, 6.14 |
+| ss_cold | -40 | 0.616 | not run | -1.58, -1.63, 1.63 | 19.3, 18.7, 18.7 |
+| ff_hot | 125 | 0.834 | 12.0 | -24.7, -20.0, 20.0 | 1.23, 1.52, 1.52 |
+
+Four sigma of the dark current needs 1.9 mV of VGS either side of the nominal null at tt and 2.4 mV at ff_hot, so the camera's VGS covers 0.61 to 0.84 V with 2.5 mV either side. A residual within 1 % of full scale (78 pA) needs a VGS step of at most 7.8 uV at 125 C and 32 uV at 27 C. A noise limit is the white noise at the pin that makes up 10 % of the readout noise row's variance. VDET reaches S through the blind bolometer, so it needs as quiet a source as VGS.
 
 ## Phase timing
 
@@ -154,11 +166,20 @@ The trim is set once at 27 C and 1.2 V for each die. With the column at code 16,
 python3 -m throic.trim --bank build/netlist/cbank.spice --reading 2 V2 --reading 8 V8
 ```
 
-V2 and V8 are the held outputs in volts. It prints the measured slope, the code, and the slope expected at that code. A slope that needs a code outside 0 to 31 stops the procedure with the code it would need. CAL is left open after the trim.
+V2 and V8 are the held outputs in volts. It prints the measured slope, the code, and the slope expected at that code. A slope that needs a code outside 0 to 31 stops the procedure with the code it would need. After the trim CAL returns to VS.
+
+TRIM is shared by every column, so the code found on one column serves the whole die. The column-to-column spread of Cint that this leaves has not been simulated.
+
+| trim condition | value | run |
+|---|---|---|
+| sink on CAL | on from power-up at 2 nA, stepped to 8 nA in a reset | tz bench, trim runs |
+| CAL's level at 2 nA and 8 nA | 0.121 V and 0.083 V at tt | tz bench at tt, extracted core |
+| settling | the line after the step settles, the next is read | tz bench |
+| pad and probe capacitance on CAL | 2 pF, tested; more lengthens the settling, about 10 us for 2 pF | tz bench |
 
 ## MIM area
 
-Each column holds 3,380 um2 of MIM: the bank with its dummy ring (1,176 um2), the clamp capacitor (864 um2), the op-amp's Miller capacitor (676 um2) and the hold capacitor (664 um2). The drawn blocks are measured on the MIM layer of their built layouts and the follower from the cap_cmim sizes of its schematic, by the records' MIM stage (tools/records.py, table in doc/records.md). The kit recommends at most 174,800 um2 of MIM a chip (SG13G2 Layout Rules, Rev. 0.4, section 6.11 MIM, rule MIM.gR), which allows 51 columns on a chip with no other MIM. A wider array exceeds the recommendation. The largest single MIM device, the clamp capacitor at 29.4 x 29.4 um, stays below the rule MIM.g maximum of 5,625 um2 a device.
+Each column holds 3,380 um2 of MIM: the bank with its dummy ring (1,176 um2), the clamp capacitor (864 um2), the op-amp's Miller capacitor (676 um2) and the hold capacitor (664 um2). The drawn blocks are measured on the MIM layer of their built layouts and the follower from the cap_cmim sizes of its schematic, by the records' MIM stage (tools/records.py, table in doc/records.md). The kit recommends at most 174,800 um2 of MIM a chip (SG13G2 Layout Rules, Rev. 0.4, section 6.11 MIM, rule MIM.gR), which allows 51 columns on a chip with no other MIM. An array of 320 columns holds 1.08 mm2 (6.2 times the recommendation) and one of 640 columns 2.16 mm2 (12.4 times), so either needs the foundry's agreement. The largest single MIM device, the clamp capacitor at 29.4 x 29.4 um, stays below the rule MIM.g maximum of 5,625 um2 a device.
 
 ## Power
 
