@@ -183,7 +183,24 @@ Each column holds 3,380 um2 of MIM: the bank with its dummy ring (1,176 um2), th
 
 ## Power
 
-The column's supply current is budgeted as 0.5 uA for the reference, 3.0 uA for the op-amp, 1.5 uA for the follower, 0.4 uA for the cascode boosters and 0.2 uA for the phase drivers. The power row measures the column's VDD over a whole line at tt, with the bolometer pair's own bias current excluded and the kit buffers of the shared phases on their own supply. Its figure is in the results table.
+The column's supply current is budgeted as 0.5 uA for the reference, 3.0 uA for the op-amp, 1.5 uA for the follower, 0.4 uA for the cascode boosters and 0.2 uA for the phase drivers. The power row measures the column's VDD and the boosters' current from VDET over a whole line at tt, with the bolometer pair's own bias current excluded and the kit buffers of the shared phases on their own supply. Its figure is in the results table. The same bench at the other corners (`signoff sim signoff/throic.toml power --corner CORNER`, extracted core) gives the column's power below. The specification holds power at the typical corner only, and at ff, 1.32 V and 125 C the column draws more than its 15 uW.
+
+| corner | power (uW) | of which from VDET (uW) |
+|---|---|---|
+| ss_cold | 3.91 | 0.40 |
+| ff_hot | 15.35 | 1.65 |
+
+## Overrange
+
+A line above full scale drives OUT and AOUT into the supply. The overrange bench runs 10 nA, then 30 nA, then 10 nA again from the bench source (`signoff sim signoff/throic.toml overrange --corner CORNER`, extracted core, pins through 1 kOhm). AOUT clips at VDD, and the 10 nA line after the saturated one reads within 0.2 mV of the one before it, because EMPTY takes P back to VS in every reset.
+
+| corner | AOUT in the 30 nA line (V) | 10 nA line after it less the one before (mV) |
+|---|---|---|
+| tt | 1.20 | 0.100 |
+| ss_cold | 1.08 | 0.161 |
+| ff_hot | 1.32 | 0.143 |
+
+With VS, VREF and VRST loaded as by 640 columns, a dark line after a saturated 30 nA line read 3.71 mV high at ss_cold and code 16, most of it the sample-and-hold recovering from the saturated hold (Line memory note). No row holds it.
 
 ## Layout
 
