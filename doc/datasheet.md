@@ -232,4 +232,6 @@ The cell count and area are the flow's final report (finish__design__instance__c
 
 ## Not yet built
 
-- Layouts of the reference, the injection cell and the follower, and of the column as a whole, so the column's own area is not known.
+- Layouts of the reference, the injection cell and the follower, and of the column as one tile with its abstract, so the column's own area, width and pin plan are not known. The switches block is now 51 um wide, wider than the 34 um tile.
+- The second capacitor range (RANGE).
+- MSC, the skimming cascode, has 45 mV across it at ss_cold; its path still shows 125 GOhm there, and no row misses.
