@@ -36,6 +36,9 @@ iinject 0 x dc 0 ac 0
 lpath_s s vs 1e12
 lpath_x out x 1e12
 
+* The bias search's operating points need a start near the reference's point at ss_cold with the op-amp
+* alone extracted, where the search otherwise ended with the active bolometer at 48.4 mV.
+.nodeset v(pb)={vdd-0.4} v(nb)=0.15
 .include $ROOT/benches/parts/bias_search.sp
 
 .control

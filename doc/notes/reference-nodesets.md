@@ -21,3 +21,7 @@ The start-up bench breaks the reference's loop at the gate of Mratio inside the 
 ## Noise bench
 
 The noise bench carries the same nodeset on xcol.pb and xcol.nb and runs the same bias search. A copy without it, run the same way at ss_cold on the extracted core, found PB 0.6446 V and NB 0.2233 V and gave 19955 e- rms, the figure of the records' ss_cold run at -40 C. Without it at ss_cold and 27 C, though, the first operating point of the bias search failed (dynamic and true gmin stepping and source stepping all gave up, `signoff sim signoff/throic.toml noise --corner ss_cold`, the noise_stretch run). That is a convergence failure, not a second solution, since the loop sweep of the start-up bench finds one point, so the noise bench and the supply bench, which shares its search, keep the nodeset as a starting guess.
+
+## Loop bench in the op-amp's configuration
+
+In the op-amp's own configuration, where the op-amp alone is extracted, the loop bench without its nodeset failed at ss_cold: the bias search ended with the active bolometer at 48.4 mV (`signoff run signoff/opamp.toml`, clean clone). With the nodeset back it gives 92.17 deg there, and 91.52 and 75.46 deg in the column's configuration. The nodeset stays in the loop bench as a starting guess, as in the noise bench.
