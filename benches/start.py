@@ -107,14 +107,10 @@ cbench bench vs 20f
 .end
 """
 
-# ngspice lowers the truncation-error factor trtol from 7 to 1 once XSPICE devices are present. The ramp keeps
-# SPICE's 7, which halves its CPU time; at tt and -40 C the held lines moved by at most 0.12 mV and the first
-# and settled dark lines stayed within 0.012 mV of each other either way.
 RAMP_ANALYSIS = """.tran {step} {stop} 0 {step}
 .save v(aout) v(sh) v(clamp) v(xcol.out) v(xcol.pb) v(xcol.nb) v(vdd) i(vbench) @cbench[i] {unit} {inject}
 
 .control
-set xtrtol=7
 run
 {measures}
 .endc"""

@@ -58,3 +58,7 @@ The table gives the CPU seconds of one sample without mismatch on the extracted 
 Two things set the ramp's cost, whose matrix loads took 154 of its 175 s at ff_hot. The 90 ns step puts at least 711 steps in every line, and the phase edges bring that to about 1,550. The op-amp oscillates at a few MHz while VDD passes through 0.68 to 0.83 V at tt and 0.34 to 0.68 V at ff_hot, with the gate of its nulling transistor near VSS, and the solver follows it with steps of a few ns, 13,000 accepted steps at tt and 33,000 at ff_hot out of 41,600 and 56,500. The oscillation ends before VDD reaches 0.85 V and leaves no trace in the lines after the ramp.
 
 Thirty samples at three corners take about 2.9 hours of CPU, 22 minutes on 8 cores. A step cannot grow past the clock period, so the bench gets cheaper only when the op-amp stays stable at low supply.
+
+## Truncation-error factor
+
+ngspice lowers trtol from 7 to 1 once XSPICE devices are present. Setting it back to 7 for the ramp (`set xtrtol=7`) halved the ramp's CPU time at tt and -40 C, moved the held lines by at most 0.12 mV and left the first and settled dark lines within 0.012 mV of each other. In the clean-clone run of `.ci/run` at commit 339c22c, though, two of the 90 column_start samples stopped with 'timestep too small' during the ramp (tt sample 1 at 0.527 ms, near 0.63 V of VDD, where the op-amp oscillates). The ramp runs at trtol 1 again, as in the 30-sample runs at tt and ss_cold above, which all completed.
