@@ -67,7 +67,8 @@ def table(values_path, limits_path, pending_path, core_view, config_path=None):
     for name, row in limits.items():
         found = [reading for reading in readings if reading["row"] == name]
         if not found:
-            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | not built | | pending |")
+            status = "pending" if name in pending else "no figure in this run"
+            lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | none | | {status} |")
             continue
         figures = "; ".join(corner_text(corner, values) for corner, values in by_corner(found).items())
         views = bench_view(row, core_view)
