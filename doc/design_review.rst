@@ -224,7 +224,7 @@ The built column was reviewed again for operation in an array of 640 columns, an
      - Start-up was shown on the reference alone, and 30 samples bound a column's failure rate only below 10 %.
      - major
      - The whole column starts on the 1 ms ramp with its sequencer. The reference and its leg start with every device 4.5 sigma in its worst direction (Start-up record note). The open CAL pad charged from S after power-up and moved the first lines by 5.4 mV, so CAL is held at VS in use (Calibration pad note).
-     - column_start, 30 samples at each corner; 0.012 mV at tt and 0.016 mV at ff_hot without mismatch. make records, start at 4.5 sigma at ss_cold and ff_hot.
+     - column_start, 30 samples at each corner; 0.012 mV at tt (ngspice trtol 1) and 0.016 mV at ff_hot (trtol 7) without mismatch. make records, start at 4.5 sigma at ss_cold and ff_hot.
    * - B-5, DR-22
      - MS's flicker noise set the noise rows, 21,997 e- at 125 C from 1 Hz, with no margin from 0.1 Hz.
      - major
