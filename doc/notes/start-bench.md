@@ -62,3 +62,5 @@ Thirty samples at three corners take about 2.9 hours of CPU, 22 minutes on 8 cor
 ## Truncation-error factor
 
 ngspice lowers trtol from 7 to 1 once XSPICE devices are present. Setting it back to 7 for the ramp (`set xtrtol=7`) halved the ramp's CPU time at tt and -40 C, moved the held lines by at most 0.12 mV and left the first and settled dark lines within 0.012 mV of each other. In the clean-clone run of `.ci/run` at commit 339c22c, though, two of the 90 column_start samples stopped with 'timestep too small' during the ramp (tt sample 1 at 0.527 ms, near 0.63 V of VDD, where the op-amp oscillates). The ramp runs at trtol 1 again, as in the 30-sample runs at tt and ss_cold above, which all completed.
+
+A 30-sample run at tt after that (`signoff sim signoff/throic.toml start --corner tt --at temp=-40 --samples 30`, at trtol 1, CAL held at VS) gave at most 0.023 mV in 29 samples, and sample 1 stopped again with 'timestep too small' on node vdd at 0.527 ms, so the stop does not come from trtol. The ramp there passes through the op-amp's oscillation near 0.63 V of VDD. column_start stands in signoff/pending until the bench converges through it.
