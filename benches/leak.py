@@ -12,7 +12,6 @@ from throic.transimpedance import bias_faults, reach_faults
 
 CODE = 16
 SIGNAL_A = 1e-9
-WINDOW = (19e-6, 63e-6)
 START_PINS = (0.4, 0.75)
 CONDITIONS = [".param vdet={vdd}"]
 
@@ -66,12 +65,11 @@ wrdata leak_out.txt v(xcol.out)
 LEAK_FIGURES = ["s_side", "x_side", "bola_open", "bols_open", "reached"]
 
 
-def window(times, outputs, line):
+# the dark-current span of a line, after the loop has taken back CLAMP's charge and before SH joins OUT
+def window(line):
     timing = line_timing()
-    start = timing["first"] + line * timing["line"] + WINDOW[0]
-    stop = timing["first"] + line * timing["line"] + WINDOW[1]
-    picked = [(time, output) for time, output in zip(times, outputs) if start <= time <= stop]
-    return [time for time, _ in picked], [output for _, output in picked]
+    begin = timing["first"] + line * timing["line"]
+    return begin + timing["dark_from"], begin + timing["dark_to"]
 
 
 def main():
@@ -90,7 +88,7 @@ def main():
         measured = simulate("leak", text, LEAK_FIGURES, "leak")
         check("leak", reach_faults(SIGNAL_A, measured["reached"], 0.01))
         times, outputs = read_columns(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "leak" / "leak_out.txt", 2)
-        leakage, capacitance = input_leakage(window(times, outputs, 1), window(times, outputs, 2), SIGNAL_A)
+        leakage, capacitance = input_leakage(times, outputs, window(1), window(2), SIGNAL_A)
     except MeasurementError as error:
         sys.exit(f"leak: {error}")
 
