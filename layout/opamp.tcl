@@ -209,7 +209,7 @@ buses $top $bottom
 set y 40.0
 set x 4.0
 foreach {gate drain} {tail tail INP fold_a INN fold_b INN fold_b INP fold_a tail tail} {
-    set x [place sg13_lv_pmos 10 3 1 $x $y tail $drain $gate tail]
+    set x [place sg13_lv_pmos 10 1.5 2 $x $y tail $drain $gate tail]
 }
 lassign [row_bounds] top bottom
 buses $top $bottom
@@ -230,7 +230,7 @@ set x 4.0
 set x [place sg13_lv_pmos 2 1 5 $x $y VDD OUT first VDD]
 set x [place sg13_lv_pmos 1 1 1 $x $y VDD rep rep VDD]
 set x [place sg13_lv_pmos 2 2 1 $x $y rep zgate zgate VDD]
-set x [place sg13_lv_pmos 3 2 1 $x $y first comp zgate VDD]
+set x [place sg13_lv_pmos 3.5 2 1 $x $y first comp zgate VDD]
 lassign [row_bounds] top bottom
 buses $top $bottom
 

@@ -187,24 +187,24 @@ as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -700 0 0 {name=Mtail l=8u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -540 0 0 {name=Minput_b1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -540 0 0 {name=Minput_b1 l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -540 0 0 {name=Minput_b2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -540 0 0 {name=Minput_b2 l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -540 0 0 {name=Minput_a1 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -540 0 0 {name=Minput_a1 l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=Minput_a2 l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -540 0 0 {name=Minput_a2 l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=Mdummy_left l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -540 0 0 {name=Mdummy_left l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -540 0 0 {name=Mdummy_right l=3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -540 0 0 {name=Mdummy_right l=1.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -700 0 0 {name=Mmirror l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
@@ -229,9 +229,9 @@ as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=Msink l=8u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=17.6p ad=15.2p ps=100.4u pd=83.8u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 1 {name=Mnull l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 1 {name=Mnull l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.19p ad=1.19p ps=7.68u pd=7.68u}
 C {sg13g2_pr/cap_cmim.sym} 1180 -200 0 0 {name=Ccomp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=Mreplica_d l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -273,7 +273,8 @@ fold nodes at 0.12 to 0.22 V over the corners} -340 -900 0 0 0.2 0.2 {}
 T {tail} 560 -930 0 0 0.3 0.3 {}
 T {Mtail 32 / 8, 4 fingers: four PB units, 0.62 uA at tt} 560 -900 0 0 0.2 0.2 {}
 T {input pair} 380 -420 0 0 0.3 0.3 {}
-T {10 / 3 each: 30 um2 a half for 1/f noise and offset
+T {20 / 1.5, 2 fingers each: 30 um2 a half for 1/f noise and offset,
+short for little gate current into X (1.4 pA a half at ff_hot, not 7.8 at 10 / 3)
 drawn in one row as dummy A1 B1 B2 A2 dummy
 in one n-well at the tail, dummies shorted to it} 380 -390 0 0 0.2 0.2 {}
 T {PMOS mirror} 160 -930 0 0 0.3 0.3 {}
@@ -293,7 +294,7 @@ T {Ccomp 26 x 26 um, 1.02 pF:
 unity gain at 1.1 to 1.9 MHz over corners and crossings} 1220 -220 0 0 0.2 0.2 {}
 T {nulling resistor and its replica} 1660 -930 0 0 0.3 0.3 {}
 T {Mreplica_d 1 / 1: Mdriver's density at one unit
-Mreplica_z 2 / 2, Mnull 3 / 2: Mnull in triode at the
-|VGS| of Mreplica_z, about 5 / gm of Mdriver, zero near
+Mreplica_z 2 / 2, Mnull 3.5 / 2: Mnull in triode at the
+|VGS| of Mreplica_z, about 4.3 / gm of Mdriver, zero near
 the crossover for phase lead, not below it} 1660 -440 0 0 0.2 0.2 {}
 T {Mfeed 8 / 8: one NB unit} 1660 150 0 0 0.2 0.2 {}

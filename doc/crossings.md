@@ -14,17 +14,17 @@ Each block's shortest bench runs once through `signoff sim` at each crossing of 
 | block | bench | figure | bound | source | ss_1v08_cold | ff_1v08_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
 | ref | startup | iref_ratio | 0.9 to 1.1 | row startup | 1 pass | 1 pass | 1.001 pass | 1 pass |
-| inj | inj_rout | rout_mi* | at least 250 | Architecture, summing node | 714 pass | 1683 pass | 1662 pass | 434.5 pass |
-| inj | inj_rout | rout_ms* | at least 250 | Architecture, summing node | 717.6 pass | 605.8 pass | 579.7 pass | 684.3 pass |
-| opamp | opamp_ac | a0_db | at least 70 | Architecture, Budgets | 93.48 pass | 74.04 pass | 74.53 pass | 92.95 pass |
-| opamp | opamp_ac | ugf_hz | 1e+06 to 2e+06 | Architecture, Budgets | 1.64e+06 pass | 1.359e+06 pass | 1.142e+06 pass | 1.867e+06 pass |
-| opamp | opamp_ac | pm_int_deg | at least 50 | row phase_margin | 97.96 pass | 90.04 pass | 89.31 pass | 95.04 pass |
-| opamp | opamp_ac | pm_clamp_deg | at least 50 | row phase_margin_clamp | 87.06 pass | 78.49 pass | 79.26 pass | 82.52 pass |
+| inj | inj_rout | rout_mi* | at least 250 | Architecture, summing node | 1003 pass | 1672 pass | 1683 pass | 737.9 pass |
+| inj | inj_rout | rout_ms* | at least 250 | Architecture, summing node | 637.8 pass | 456.4 pass | 436.2 pass | 619 pass |
+| opamp | opamp_ac | a0_db | at least 70 | Architecture, Budgets | 94.57 pass | 75.04 pass | 75.48 pass | 94.14 pass |
+| opamp | opamp_ac | ugf_hz | 1e+06 to 2e+06 | Architecture, Budgets | 1.585e+06 pass | 1.41e+06 pass | 1.196e+06 pass | 1.836e+06 pass |
+| opamp | opamp_ac | pm_int_deg | at least 50 | row phase_margin | 93.95 pass | 86.78 pass | 86.28 pass | 91.07 pass |
+| opamp | opamp_ac | pm_clamp_deg | at least 50 | row phase_margin_clamp | 85.11 pass | 74.88 pass | 75.41 pass | 80.53 pass |
 | cbank | cbank_codes | step_min_pct | at least 0.5 | monotonic codes near 1 % a step | 0.9991 pass | 0.999 pass | 0.9966 pass | 1.002 pass |
 | cbank | cbank_codes | step_max_pct | at most 1.5 | monotonic codes near 1 % a step | 0.9997 pass | 0.9997 pass | 0.9973 pass | 1.003 pass |
 | switches | switches_ron | ron_rst_kohm | at most 50 | reset settling, switches design | 37.6 pass | 17.82 pass | 9.055 pass | 37.6 pass |
 | shf | shf_track | settle_1us_abs_mv | at most 0.4 | 0.1 % of full scale 1 us after the hold | 0.0011 pass | 0.0005 pass | 0.0021 pass | 0.0007 pass |
-| cclamp and column | frame | signal_v | 0.252 to 0.348 | row function_corners | 0.3034 pass | 0.3001 pass | 0.2732 pass | 0.3367 pass |
+| cclamp and column | frame | signal_v | 0.252 to 0.348 | row function_corners | 0.3037 pass | 0.3016 pass | 0.2746 pass | 0.337 pass |
 
 ## Misses
 
