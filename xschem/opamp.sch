@@ -291,7 +291,7 @@ T {Msink 80 / 8, 10 fingers:
 ten NB units, 1.56 uA at tt} 1440 150 0 0 0.2 0.2 {}
 T {Miller capacitor} 1220 -250 0 0 0.3 0.3 {}
 T {Ccomp 26 x 26 um, 1.02 pF:
-unity gain at 1.1 to 1.9 MHz over corners and crossings} 1220 -220 0 0 0.2 0.2 {}
+unity gain at 1.2 to 1.8 MHz over corners and crossings} 1220 -220 0 0 0.2 0.2 {}
 T {nulling resistor and its replica} 1660 -930 0 0 0.3 0.3 {}
 T {Mreplica_d 1 / 1: Mdriver's density at one unit
 Mreplica_z 2 / 2, Mnull 3.5 / 2: Mnull in triode at the

@@ -29,8 +29,8 @@ Currents are in reference units (156 nA at tt).
 | Device | Type | W / L (um) | Fingers | Reason |
 | --- | --- | --- | --- | --- |
 | Mtail | lv PMOS | 32 / 8 | 4 | four PB units, 0.62 uA at tt |
-| Minput_a1, a2, b1, b2 | lv PMOS | 10 / 3 | 1 | 30 um2 a half for 1/f noise and offset, bulk on the tail |
-| Mdummy_left, right | lv PMOS | 10 / 3 | 1 | row ends of the pair, every terminal on the tail |
+| Minput_a1, a2, b1, b2 | lv PMOS | 20 / 1.5 | 2 | 30 um2 a half for 1/f noise and offset, short for little gate current into X (Input pair gate current note), bulk on the tail |
+| Mdummy_left, right | lv PMOS | 20 / 1.5 | 2 | row ends of the pair, every terminal on the tail |
 | Mfold_a, Mfold_b | lv NMOS | 24 / 8 | 3 | three NB units, half the tail plus the cascode current |
 | Mcascode_a, b | lv NMOS | 8 / 2 | 1 | one unit in weak inversion |
 | Mbias_feed | lv PMOS | 8 / 8 | 1 | one PB unit |
@@ -40,9 +40,9 @@ Currents are in reference units (156 nA at tt).
 | Msink | lv NMOS | 80 / 8 | 10 | ten NB units, 1.56 uA at tt |
 | Mreplica_d | lv PMOS | 1 / 1 | 1 | one unit at Mdriver's current density |
 | Mreplica_z | lv PMOS | 2 / 2 | 1 | replica of Mnull |
-| Mnull | lv PMOS | 3 / 2 | 1 | about 5 / gm of Mdriver, zero near the crossover |
+| Mnull | lv PMOS | 3.5 / 2 | 1 | about 4.3 / gm of Mdriver, zero near the crossover |
 | Mfeed | lv NMOS | 8 / 8 | 1 | one NB unit into the replica stack |
-| Ccomp | cap_cmim | 26 / 26 | | 1.02 pF, open-loop unity gain 1.1 to 1.9 MHz over corners and crossings |
+| Ccomp | cap_cmim | 26 / 26 | | 1.02 pF, open-loop unity gain 1.2 to 1.8 MHz over corners and crossings |
 
 ## Layout
 
