@@ -285,3 +285,14 @@ The built column was reviewed again for operation in an array of 640 columns, an
      - major
      - The second range is the next piece of work, with its top plates joined to S through a switch.
      - signoff/pending (range).
+
+After the fourth review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Outcome
+   * - The leak fit crossed SH's rise and read 11 pA where the column leaked 34 pA at ff_hot, mostly the pair's gate current into X.
+     - Fixed. The fit ends before SH and the pair is 20 / 1.5 um (leak, 8.1 pA).

@@ -139,7 +139,7 @@ Figures from the signoff run of .ci/run on a clean clone on 2026-12-23 at commit
 
 ## Records
 
-Runs too long for CI are made by `make records` (tools/records.py), which writes each figure with its command, view and result in doc/records.md. The plots below are generated from those records by tools/plots.py in the same make target. The records of 2026-12-23 were run on the op-amp with the 26 um Miller capacitor.
+Runs too long for CI are made by `make records` (tools/records.py), which writes each figure with its command, view and result in doc/records.md. The plots below are generated from those records by tools/plots.py in the same make target. doc/records.md names the commit that its records were made at.
 
 ### Transfer and linearity
 
@@ -155,13 +155,13 @@ doc/inl.png shows each held output's distance from its least-squares line in % o
 
 ![transimpedance over temperature after trim](transimpedance_temperature.png)
 
-doc/transimpedance_temperature.png shows the model's transimpedance after the trim at 27 C and 1.2 V at each process corner, on the block figures at each supply and temperature (model_figures bench, model in Icarus). The trim picked code 17 at tt, 8 at ss_cold and 28 at ff_hot, and the 27 conditions lie between 37.36 and 37.69 mV/nA, within the specification's 37.5 mV/nA and 1.5 %. The transistor figure of the same row is the tz bench's in the results table.
+doc/transimpedance_temperature.png shows the model's transimpedance after the trim at 27 C and 1.2 V at each process corner, on the block figures at each supply and temperature (model_figures bench, model in Icarus). The trim picked code 17 at tt, 8 at ss_cold and 28 at ff_hot, and the 27 conditions lie between 37.38 and 37.71 mV/nA, within the specification's 37.5 mV/nA and 1.5 %. The transistor figure of the same row is the tz bench's in the results table.
 
 ### Noise over temperature
 
 ![readout noise over temperature](noise_temperature.png)
 
-doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. Each estimate integrates .noise from 0.1 Hz, the reciprocal of the 10 s of frames over which a camera's temporal noise is recorded. The estimates lie between 16,200 and 19,500 e- rms, below the 30,000 e- rms limit, and meet the stretch goal of 20,000 e- rms at 27 C at every corner.
+doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. Each estimate integrates .noise from 0.1 Hz, the reciprocal of the 10 s of frames over which a camera's temporal noise is recorded. The estimates lie between 16,150 and 19,450 e- rms, below the 30,000 e- rms limit, and meet the stretch goal of 20,000 e- rms at 27 C at every corner.
 
 ## Trim
 
