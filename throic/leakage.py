@@ -1,6 +1,7 @@
 import argparse
-import bisect
 import sys
+
+import numpy
 
 from throic import MeasurementError
 from throic.series import checked, least_squares, read_columns
@@ -16,20 +17,16 @@ def resampled(times, outputs, start, stop, step=GRID_S):
     """
     times = checked(times, "times", least=2)
     outputs = checked(outputs, "outputs", count=len(times))
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise MeasurementError("times do not rise")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("times fall")
     if not times[0] <= start < stop <= times[-1]:
-        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the run, {times[0]:.4g} to {times[-1]:.4g} s")
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is not inside the run, "
+                               f"{times[0]:.4g} to {times[-1]:.4g} s")
     count = int((stop - start) / step + 1e-9) + 1
     if count < 3:
         raise MeasurementError("the window holds fewer than three grid points")
     grid = [start + index * step for index in range(count)]
-    values = []
-    for time in grid:
-        upper = min(max(bisect.bisect_left(times, time), 1), len(times) - 1)
-        share = (time - times[upper - 1]) / (times[upper] - times[upper - 1])
-        values.append(outputs[upper - 1] + share * (outputs[upper] - outputs[upper - 1]))
-    return grid, values
+    return grid, [float(value) for value in numpy.interp(grid, times, outputs)]
 
 
 def input_leakage(times, outputs, dark, signal, signal_current):
