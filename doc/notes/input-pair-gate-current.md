@@ -27,14 +27,20 @@ The leak bench fitted OUT from 19 to 63 us into each line on the simulator's own
 
 Each half of the pair and each dummy is 20 / 1.5 um on two fingers, which keeps 30 um2 a half. The pair runs deeper in weak inversion, and its gm rose by about 13 % (opamp_ac, schematic). The open-loop unity-gain frequency then reached 2.23 MHz at ss with best-case passives (`make crossings`), against the 1 to 2 MHz budget (Budgets). A 28 um Miller capacitor moved that figure by only 2 %, because the nulling zero lies below the crossover there. Mnull at 3.5 / 2 um, about 4.3 / gm of the driver, lowered it to 1.84 MHz with the 26 um capacitor kept.
 
+The after column is the clean-clone signoff run at fe75991. The before column is the clean-clone run at 339c22c, except the three leak figures, which come from `signoff sim` of the leak bench at 047cd5f (the same circuit) with the new fit.
+
 | figure | before | after | run, view |
 |---|---|---|---|
 | leakage at ff_hot (pA) | 33.97 | 8.07 | leak, extracted core |
 | into S at ff_hot, static copy (pA) | 5.68 | 5.70 | leak, extracted core |
 | into X at ff_hot, static copy (pA) | 12.90 | 1.46 | leak, extracted core |
-| open-loop unity-gain frequency over corners and crossings (MHz) | 1.14 to 1.87 | 1.20 to 1.84 | opamp_ac, schematic |
-| phase margin, integrating (deg) | 79.8 to 91.5 | 76.6 to 89.9 | `signoff run signoff/opamp.toml`, extracted op-amp |
+| open-loop unity-gain frequency over corners and crossings (MHz) | 1.14 to 1.87 | 1.20 to 1.84 | opamp_ac, schematic (make blocks, make crossings) |
+| phase margin, integrating (deg) | 79.8 to 91.5 | 75.9 to 89.1 | loop, extracted core |
 | phase margin, clamped, ff_hot (deg) | 64.9 | 61.2 | loop, extracted core |
-| offset sigma at tt, 30 samples (mV) | 0.81 | 0.52 | offset, extracted core with mismatch, pair 20 / 1.5 with Mnull 3 / 2 |
+| offset sigma at tt, 30 samples (mV) | 0.81 | 0.50 | offset, extracted core with mismatch |
 
-The before column of the leakage row is the new fit on the waveform of commit 047cd5f. The other rows of the specification are in the results table.
+The other rows of the specification are in the results table.
+
+## Transimpedance at ff_hot
+
+The tz bench's trim at 27 C now picks code 29 at ff_hot, one step above the model's code 28 on the same corner (Records, trim on the model), from a slope of 42.19 mV/nA at code 16. The transimpedance there reads 36.99 to 37.17 mV/nA over supply and temperature, about 0.9 % below the run at 339c22c, and stays 0.14 % above the row's minimum of 36.94 mV/nA.

@@ -46,7 +46,7 @@ Currents are in reference units (156 nA at tt).
 
 ## Layout
 
-layout/opamp.tcl draws every device with the kit's generator and a guard ring. The input pair is one row, dummy A1 B1 B2 A2 dummy, in one n-well at the tail. Mmirror and Mload sit side by side in the same orientation, as do the two fold sinks and the two cascodes. Each terminal leaves its device on Metal3, Metal4 stubs take it to a Metal3 bus beside its row, and every bus ends on its net's Metal4 track at the right of the block, where the ports are labelled. Ccomp stands right of the tracks with its bottom plate on OUT and its top plate on comp. The block is 14,190 um2 (`signoff run signoff/opamp.toml`, SIGNOFF PASS, with the 26 um Miller capacitor).
+layout/opamp.tcl draws every device with the kit's generator and a guard ring. The input pair is one row, dummy A1 B1 B2 A2 dummy, in one n-well at the tail. Mmirror and Mload sit side by side in the same orientation, as do the two fold sinks and the two cascodes. Each terminal leaves its device on Metal3, Metal4 stubs take it to a Metal3 bus beside its row, and every bus ends on its net's Metal4 track at the right of the block, where the ports are labelled. Ccomp stands right of the tracks with its bottom plate on OUT and its top plate on comp. The block is 14,228 um2 (opamp.area_um2 of `signoff run signoff/opamp.toml`, SIGNOFF PASS, in the clean-clone run at fe75991).
 
 ## Benches
 
@@ -54,32 +54,27 @@ benches/blocks/opamp_ac.sp biases the op-amp from the reference cell. It measure
 
 ## Results
 
-Block figures are from `signoff sim signoff/throic.toml opamp_ac` and `opamp_tran` at each corner (schematic). Column figures are from `signoff sim signoff/throic.toml loop` and `frame` (schematic) and from `signoff sim signoff/opamp.toml loop` (extracted op-amp, other blocks as schematics).
+Block figures are from `make blocks` (opamp_ac and opamp_tran at each corner, schematic, doc/blocks.md). Column figures are from the loop bench in the clean-clone signoff run at fe75991 (op-amp, bank, clamp capacitor and switches extracted).
 
 | Figure | tt | ss_cold | ff_hot | Run, view |
 | --- | --- | --- | --- | --- |
-| A0 at OUT 0.15 V (dB) | 89.1 | 93.9 | 74.8 | opamp_ac, schematic |
-| A0 at OUT 0.35 V (dB) | 90.5 | 95.0 | 80.3 | opamp_ac, schematic |
-| A0 at OUT 0.55 V (dB) | 92.0 | 96.1 | 81.9 | opamp_ac, schematic |
-| Msink margin over its saturation voltage at OUT 0.15 V (mV) | 38 | 63 | -1.5 | opamp_ac, schematic |
-| slew rate, slower edge (V/us) | 0.54 | 0.32 | 1.14 | opamp_tran, schematic |
-| follower settling to 1 mV (us) | 0.67 | 1.06 | 0.40 | opamp_tran, schematic |
+| A0 at OUT 0.15 V (dB) | 90.2 | 94.9 | 75.8 | opamp_ac, schematic |
+| A0 at OUT 0.35 V (dB) | 91.6 | 96.0 | 81.3 | opamp_ac, schematic |
+| A0 at OUT 0.55 V (dB) | 93.0 | 97.1 | 83.0 | opamp_ac, schematic |
+| Msink margin over its saturation voltage at OUT 0.15 V (mV) | 38 | 63 | -1.4 | opamp_ac, schematic |
+| open-loop unity-gain frequency (MHz) | 1.28 | 1.39 | 1.60 | opamp_ac, schematic |
+| slew rate, slower edge (V/us) | 0.40 | 0.25 | 0.81 | opamp_tran, schematic |
+| follower settling to 1 mV (us) | 0.89 | 1.43 | 0.49 | opamp_tran, schematic |
 | supply current (uA) | 2.89 | 1.85 | 5.94 | opamp_tran, schematic |
-| integrator slope error (%) | -0.16 | -0.003 | -0.48 | opamp_tran, schematic |
-| integrating loop unity-gain frequency, code 0 (MHz) | 1.12 | 1.40 | 1.29 | loop, schematic |
-| phase margin, integrating (deg) | 88.4 | 81.1 | 83.6 | loop, schematic |
-| phase margin, clamped (deg) | 69.8 | 71.1 | 65.8 | loop, schematic |
-| integrating loop unity-gain frequency, code 0 (MHz) | 1.10 | 1.32 | 1.29 | loop, extracted |
-| phase margin, integrating (deg) | 78.8 | 64.7 | 77.4 | loop, extracted |
-| phase margin, clamped (deg) | 59.6 | 57.0 | 58.2 | loop, extracted |
-| held signal at 8 nA (V) | 0.3062 | 0.2766 | 0.3346 | frame, schematic |
+| integrator slope error (%) | -0.09 | 0.02 | -0.02 | opamp_tran, schematic |
+| integrating loop unity-gain frequency, code 0 (MHz) | 0.76 | 0.72 | 0.98 | loop, extracted |
+| phase margin, integrating (deg) | 80.8 | 89.1 | 75.9 | loop, extracted |
+| phase margin, clamped (deg) | 65.4 | 73.7 | 61.2 | loop, extracted |
 
-The table is from Mnull 2 / 2 and Ccomp 22 um. With Mnull 3 / 2 and Ccomp 26 um (failures note, unity-gain frequency), `signoff run signoff/opamp.toml` gives phase margins of 85.1, 92.2 and 80.4 deg integrating and 69.1, 75.6 and 65.0 deg clamped at tt, ss_cold and ff_hot (extracted op-amp), opamp_ac gives an open-loop unity-gain frequency of 1.25, 1.45 and 1.51 MHz there (schematic), the frame bench gives 0.3038, 0.2761 and 0.3336 V, and the noise bench at ff_hot and 125 C gives 21,470 e- (both with the extracted op-amp).
-
-The schematic loop run at ss_cold first stopped in the bias search (see the failures note). With nodesets on PB and NB in the decks that search, it ran to its end, and its figures above come from that run. The readout noise at tt and 125 C is 22,131 e- (noise, schematic), where the first cut gave 21,846 e- with the same other blocks.
+The open-loop unity-gain frequency stays within 1.20 to 1.84 MHz at the crossings (doc/crossings.md).
 
 ## Open points
 
-At ff_hot and OUT 0.15 V the second stage gives only 25 dB because Msink sits at its saturation voltage, which the kit's NMOS model puts at 0.145 to 0.151 V at 125 C for every width and length tried. The first stage gives 50 dB there. A finite gain of 74.8 dB leaves a charge error of 1 / (A0 times the feedback factor), below 0.04 %, against the 0.2 % that the transimpedance budget leaves for other terms (Architecture, Budgets).
+At ff_hot and OUT 0.15 V the second stage gives only 25 dB because Msink sits at its saturation voltage, which the kit's NMOS model puts at 0.145 to 0.151 V at 125 C for every width and length tried. The first stage gives 50 dB there. A finite gain of 75.8 dB leaves a charge error of 1 / (A0 times the feedback factor), below 0.04 %, against the 0.2 % that the transimpedance budget leaves for other terms (Architecture, Budgets).
 
 The op-amp's share of the readout noise grew by about 3,500 e- in quadrature over the first cut, more than the op-amp's 2,200 e- line (Architecture, Budgets). The fold sinks and the PMOS mirror add their noise to the pair's.
