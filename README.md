@@ -64,7 +64,7 @@ The op-amp, the integration capacitor bank, the clamp capacitor and the switches
 | opamp | 14,228 | doc/layout_opamp.png |
 | cbank | 2,842 | doc/layout_cbank.png |
 | cclamp | 936 | doc/layout_cclamp.png |
-| switches | 846 | doc/layout_switches.png |
+| switches | 1,179 | doc/layout_switches.png |
 
 ![op-amp](doc/layout_opamp.png)
 ![bank](doc/layout_cbank.png)

@@ -67,15 +67,15 @@ VDET, VS, VREF, VRST and VGI are shared by all columns, and VGS, BOLA, BOLS and 
 
 ## Bias pins
 
-VGS is each column's own pin, because the mismatch of the injection and skimming devices leaves each column a dark current of its own with VGI and VGS at the nominal null. The dark bench gives its spread over 30 mismatch samples, and the sensitivity bench the current that each pin moves at S (`signoff sim signoff/throic.toml dark --corner CORNER --samples 30` and `signoff sim signoff/throic.toml sensitivity --corner CORNER`, extracted core, reference, injection cell and follower from their schematics, at the merge of these benches).
+VGS is each column's own pin, because the mismatch of the injection and skimming devices leaves each column a dark current of its own with VGI and VGS at the nominal null. The nominal VGS is the null that the frame bench's bias search prints (vgs_v) in the signoff run of the results table. The dark bench gives the spread of the dark current over 30 mismatch samples, and the sensitivity bench the current that each pin moves at S (`signoff sim signoff/throic.toml dark --corner CORNER --samples 30` and `signoff sim signoff/throic.toml sensitivity --corner CORNER`, extracted core, reference, injection cell and follower from their schematics, at the merge of these benches).
 
 | corner | temperature (C) | nominal VGS (V) | dark current sigma (nA) | VGI, VGS, VDET (nA/mV) | noise limit of VGI, VGS, VDET (uV rms in 10 kHz) |
 |---|---|---|---|---|---|
-| tt | 27 | 0.767 | 2.33 | -5.20, -4.95, 4.95 | 5.85, 6.15, 6.14 |
-| ss_cold | -40 | 0.616 | not run | -1.58, -1.63, 1.63 | 19.3, 18.7, 18.7 |
-| ff_hot | 125 | 0.834 | 12.0 | -24.7, -20.0, 20.0 | 1.23, 1.52, 1.52 |
+| tt | 27 | 0.758 | 2.33 | -5.20, -4.95, 4.95 | 5.85, 6.15, 6.14 |
+| ss_cold | -40 | 0.611 | not run | -1.58, -1.63, 1.63 | 19.3, 18.7, 18.7 |
+| ff_hot | 125 | 0.807 | 12.0 | -24.7, -20.0, 20.0 | 1.23, 1.52, 1.52 |
 
-Four sigma of the dark current needs 1.9 mV of VGS either side of the nominal null at tt and 2.4 mV at ff_hot, so the camera's VGS covers 0.61 to 0.84 V with 2.5 mV either side. A residual within 1 % of full scale (78 pA) needs a VGS step of at most 7.8 uV at 125 C and 32 uV at 27 C. A noise limit is the white noise at the pin that makes up 10 % of the readout noise row's variance. VDET reaches S through the blind bolometer, so it needs as quiet a source as VGS.
+Four sigma of the dark current needs 1.9 mV of VGS either side of the nominal null at tt and 2.4 mV at ff_hot, so the camera's VGS needs 2.5 mV either side of the null for mismatch. The nulls in the table are those of the three corners. The null follows VDET one for one and falls as the die warms, so the camera's VGS range must cover the null over its own supply and temperature range, which is wider than the span of these three corners. A residual within 1 % of full scale (78 pA) needs a VGS step of at most 7.8 uV at 125 C and 32 uV at 27 C. A noise limit is the white noise at the pin that makes up 10 % of the readout noise row's variance. VDET reaches S through the blind bolometer, so it needs as quiet a source as VGS.
 
 ## Phase timing
 
@@ -209,14 +209,14 @@ With VS, VREF and VRST loaded as by 640 columns, a dark line after a saturated 3
 
 ## Layout
 
-The op-amp, the bank, the clamp capacitor and the switches are drawn by Magic Tcl scripts in layout/ with the kit's device generators (`make layout`). Each has its own signoff configuration of kind analog, which checks DRC and LVS and simulates the extracted netlist. The areas are the bounding boxes of the built layouts, measured by the records' MIM stage as signoff's CELL.area_um2 measures them, and the pictures are made by tools/layout_png.py (`make pictures`). The reference, the injection cell and the follower are not drawn, and the column has no drawn top level, so the column's own area is not known.
+The op-amp, the bank, the clamp capacitor and the switches are drawn by Magic Tcl scripts in layout/ with the kit's device generators (`make layout`). Each has its own signoff configuration of kind analog, which checks DRC and LVS and simulates the extracted netlist. The areas are signoff's CELL.area_um2, the bounding box of each built layout, in the signoff runs of the results table's .ci/run, and the pictures are made by tools/layout_png.py (`make pictures`). The reference, the injection cell and the follower are not drawn, and the column has no drawn top level, so the column's own area is not known.
 
 | block | area (um2) | picture |
 |---|---|---|
 | opamp | 14,228 | doc/layout_opamp.png |
 | cbank | 2,842 | doc/layout_cbank.png |
 | cclamp | 936 | doc/layout_cclamp.png |
-| switches | 846 | doc/layout_switches.png |
+| switches | 1,179 | doc/layout_switches.png |
 
 ![op-amp](layout_opamp.png)
 ![bank](layout_cbank.png)
