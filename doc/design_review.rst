@@ -296,3 +296,14 @@ After the fourth review
      - Outcome
    * - The leak fit crossed SH's rise and read 11 pA where the column leaked 34 pA at ff_hot, mostly the pair's gate current into X.
      - Fixed. The fit ends before SH and the pair is 20 / 1.5 um (leak, 8.1 pA).
+
+After the fifth review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Outcome
+   * - Open pair at ff, 1.08 V, 125 C: the injection island draws 40 pA from S, the skimming island returns only 11.
+     - Open (leak, 28.1 pA). Three resizings met it but lost transimpedance or headroom.

@@ -137,6 +137,8 @@ Figures from the signoff run of .ci/run on a clean clone on 2026-12-23 at commit
 | line_memory | at most 0.3 | mV | 0.0303 to 0.0399 (3 points) | 0.1288 to 0.1583 (3 points) | 0.0212 to 0.0294 (3 points) | memory bench, code 0, 16, 31 | extracted core | met |
 <!-- end of datasheet results -->
 
+The leakage row is not met at ff, 125 C and 1.08 V, where the leak bench reads 28.11 pA, and it stands in signoff/pending. The failure note Leakage of the open injection cell at low supply gives the split of that current and the three changes that were tried.
+
 ## Records
 
 Runs too long for CI are made by `make records` (tools/records.py), which writes each figure with its command, view and result in doc/records.md. The plots below are generated from those records by tools/plots.py in the same make target. doc/records.md names the commit that its records were made at.
