@@ -35,4 +35,4 @@ Nine further decks with MIB at 2 to 3 um long and MSC 2 to 3 um wide read at bes
 
 ## What a fix needs
 
-At 1.08 V the skimming side puts about 10 pA into S, so the injection island must draw not much more. MI's own gate and junctions already draw 15 to 19 pA at 0.31 to 0.39 V, set by the 200 um2 that the noise rows need. MIB needs about 0.6 um2 of gate to hold MI's drain near 0.32 V at ff and 125 C, where MI's room and the transimpedance depend on it. The skimming island's rise of 35 pA over the supply is set by MS's 80 um2 and by MSB and MSC, whose sizes hold MS's room at ff, 125 C and MSC's at ss, -40 C. A fix needs a sense device on MI's drain whose gate does not load the island and a skimming booster that does not drive MSC's gate to VDET with the pair open, both without losing output resistance at S. Neither is in the cell.
+At 1.08 V the skimming side puts about 10 pA into S, so the injection island must draw not much more. MI's own gate and junctions already draw 15 to 19 pA at 0.31 to 0.39 V, set by the 200 um2 that the noise rows need. MIB needs about 0.6 um2 of gate to hold MI's drain near 0.32 V at ff and 125 C, where MI's room and the transimpedance depend on it. The skimming island's rise of 35 pA over the supply is set by MS's 80 um2 and by MSB and MSC, whose sizes hold MS's room at ff, 125 C and MSC's at ss, -40 C. The same deck with MIB's and MSB's gates driven from ideal unity-gain buffers of MI's and MS's drains, so that no booster gate draws from an island, reads 15.5 pA at 1.08 V and 8.9 pA at 1.32 V. With the buffered MIB four times wider, which pulls MIC's gate down to 0.05 V and holds the injection island at 0.33 V, it reads 13.0 and 11.5 pA. A fix therefore needs boosters that sense MI's and MS's drains through devices whose gates draw little from the islands, with their own level shifts, while keeping the output resistance at S, and even then it leaves only 4.5 to 7 pA of margin at 1.08 V unless MI's own leakage falls. Neither booster is in the cell.
