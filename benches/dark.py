@@ -9,6 +9,11 @@ from throic import MeasurementError
 CODE = 16
 START_PINS = (0.4, 0.75)
 
+# The bias search reads the net current into S in the integrating state from a bench-only DC path to VS. The held
+# deck has none, because in reset that path would take part of the current that VS carries.
+SEARCH_PATHS = """lpath_s xcol.s vs 1e15
+lpath_x xcol.out xcol.x 1e15"""
+
 # The column held in reset with the pair connected, so that RST holds S at VS and the VS pin carries the net
 # current into S. The pair's thermal node is held at the die.
 STATIC = """throic dark offset bench, {title}
@@ -26,6 +31,7 @@ vphase_clamp clamp_source 0 {{vdd}}
 vphase_intg intg_source 0 0
 vphase_sh sh_source 0 {{vdd}}
 .include {root}/benches/parts/static_bench.sp
+{paths}
 .include {root}/benches/parts/{pair}
 {control}
 .end
@@ -50,16 +56,16 @@ def nominal_header(header, folder):
     return path, count
 
 
-def static_deck(title, header, pins, pair, control):
+def static_deck(title, header, pins, pair, control, paths=""):
     netlist = os.environ["SIGNOFF_NETLIST"]
     return STATIC.format(title=title, header=header, netlist=netlist, leaves="\n".join(leaf_includes(netlist)),
-                         root=ROOT, code=CODE, vgi=pins[0], vgs=pins[1], pair=pair, control=control)
+                         root=ROOT, code=CODE, vgi=pins[0], vgs=pins[1], pair=pair, control=control, paths=paths)
 
 
 def nominal_null(folder):
     """VGI and VGS that the bias search finds on the column without mismatch."""
     header, _ = nominal_header(os.environ["SIGNOFF_HEADER"], folder)
-    text = static_deck("nominal null", header, START_PINS, "bias_search.sp", "")
+    text = static_deck("nominal null", header, START_PINS, "bias_search.sp", "", SEARCH_PATHS)
     found = simulate("null", text, ["bias_vgi_v", "bias_vgs_v", "bias_residual_pa"], "dark")
     return found["bias_vgi_v"], found["bias_vgs_v"]
 

@@ -305,5 +305,5 @@ After the fifth review
 
    * - Case
      - Outcome
-   * - Open pair at ff, 1.08 V, 125 C: the injection island draws 40 pA from S, the skimming island returns only 11.
-     - Open (leak, 28.1 pA). Three resizings met it but lost transimpedance or headroom.
+   * - Open pair at ff, 1.08 V, 125 C: MIB's gate drew 20 pA from the injection island, and MSB's gate on the skimming island tunnelled with VDET.
+     - Fixed. MIB is two weak minimum-length devices, MSB senses through a follower (leak, 15.3 pA).

@@ -27,15 +27,15 @@ N 760 -480 760 -560 {lab=BOLS}
 N 80 -480 680 -480 {lab=VGS}
 N 720 -450 720 -410 {lab=ms_drain}
 N 720 -410 720 -370 {lab=ms_drain}
-N 720 -410 840 -410 {lab=ms_drain}
+N 720 -410 780 -410 {lab=ms_drain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -340 0 1 {name=MSC l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 N 720 -340 680 -340 {lab=BOLS}
 C {lab_pin.sym} 680 -340 0 0 {name=l1 sig_type=std_logic lab=BOLS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -410 0 0 {name=MSB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -410 0 0 {name=MSB l=3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 N 880 -440 880 -480 {lab=VDET}
 N 880 -480 920 -480 {lab=VDET}
 N 880 -410 920 -410 {lab=VDET}
@@ -88,10 +88,10 @@ N 720 200 760 200 {lab=VSS}
 C {lab_pin.sym} 760 200 0 1 {name=l6 sig_type=std_logic lab=VSS}
 N 720 230 720 300 {lab=BOLA}
 N 720 300 80 300 {lab=BOLA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 140 0 0 {name=MIB l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 140 0 0 {name=MIB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-N 880 170 880 400 {lab=VSS}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 880 170 0 1 {name=l27 sig_type=std_logic lab=mib_source}
 N 880 140 940 140 {lab=VSS}
 N 940 140 940 400 {lab=VSS}
 N 880 80 880 90 {lab=mic_gate}
@@ -108,7 +108,9 @@ N 880 20 920 20 {lab=VDET}
 N 880 50 920 50 {lab=VDET}
 N 920 50 920 20 {lab=VDET}
 C {lab_pin.sym} 920 20 0 1 {name=l7 sig_type=std_logic lab=VDET}
-C {lab_wire.sym} 800 -410 0 0 {name=l8 sig_type=std_logic lab=ms_drain}
+C {lab_wire.sym} 760 -410 0 0 {name=l8 sig_type=std_logic lab=ms_drain}
+C {lab_pin.sym} 840 -410 0 0 {name=l18 sig_type=std_logic lab=msf_source}
+C {lab_pin.sym} 780 -410 0 1 {name=l19 sig_type=std_logic lab=ms_drain}
 C {lab_wire.sym} 820 -340 0 0 {name=l9 sig_type=std_logic lab=msc_gate}
 C {lab_wire.sym} 800 140 0 0 {name=l10 sig_type=std_logic lab=mi_drain}
 C {lab_wire.sym} 830 90 0 0 {name=l11 sig_type=std_logic lab=mic_gate}
@@ -135,6 +137,30 @@ N 1580 160 1620 160 {lab=VSS}
 N 1620 160 1620 210 {lab=VSS}
 N 1580 210 1620 210 {lab=VSS}
 C {lab_pin.sym} 1620 210 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -420 0 0 {name=MSF l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1520 -450 0 1 {name=l20 sig_type=std_logic lab=VDET}
+C {lab_pin.sym} 1480 -420 0 0 {name=l21 sig_type=std_logic lab=ms_drain}
+C {lab_pin.sym} 1520 -420 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 1520 -390 1520 -330 {lab=msf_source}
+C {lab_wire.sym} 1520 -360 0 1 {name=l23 sig_type=std_logic lab=msf_source}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MSFN l=8u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {lab_pin.sym} 1480 -300 0 0 {name=l24 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1520 -300 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=MIB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1120 230 0 1 {name=l28 sig_type=std_logic lab=mib_source}
+C {lab_pin.sym} 1080 260 0 0 {name=l29 sig_type=std_logic lab=mi_drain}
+C {lab_pin.sym} 1120 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {follower, so that MSB's gate current lands on msf_source\nand not on MS's drain, which floats with the pair open} 1560 -470 0 0 0.2 0.2 {}
+T {about 0.07 uA at tt from NB} 1560 -310 0 0 0.2 0.2 {}
+T {lower half of MIB} 1160 250 0 0 0.2 0.2 {}
 T {booster bias} 1480 -40 0 0 0.3 0.3 {}
 T {7/8 of a reference unit from NB, about 0.2 uA at tt,\nso that MIB holds MI's drain where the PB-fed copy did} 1640 170 0 0 0.2 0.2 {}
 T {matches MIP} 1640 60 0 0 0.2 0.2 {}
@@ -146,11 +172,11 @@ T {calibration} 220 -80 0 0 0.3 0.3 {}
 T {80 um2 for 1/f noise against the leakage row, W/L = 2 as long as\nthe 3.5 uA at 125 C and 1.08 V leave MS in saturation} 200 -530 0 0 0.2 0.2 {}
 T {MS and MSC share one n-well tied to BOLS,\nso no well at VDD touches S} 440 -400 0 0 0.2 0.2 {}
 T {narrow drain on S, its junction in the BOLS well\nlimits the output resistance at 125 C} 440 -330 0 0 0.2 0.2 {}
-T {source and well on VDET, which carries no bolometer current,\nso VDD does not reach S through MS's drain} 980 -430 0 0 0.2 0.2 {}
+T {source and well on VDET, which carries no bolometer current,\nso VDD does not reach S through MS's drain; long and narrow,\nso that MSF's shift and its own VSG leave MS and MSC room\nat every corner} 980 -430 0 0 0.2 0.2 {}
 T {about 0.2 uA at tt from NB} 980 -290 0 0 0.2 0.2 {}
 T {estimated wire load of S} 990 -120 0 0 0.2 0.2 {}
 T {little capacitance and leakage on S} 220 30 0 0 0.2 0.2 {}
 T {narrow drain on S, L = 1 um for gain} 460 100 0 0 0.2 0.2 {}
 T {200 um2 for 1/f noise} 460 230 0 0 0.2 0.2 {}
-T {holds MI drain between 0.31 V at ff_hot and 0.43 V at ss_cold,\n0.6 um2 of gate on the island} 980 150 0 0 0.2 0.2 {}
+T {two minimum-length devices in series hold MI's drain between\n0.27 V at ff and 125 C and 0.49 V at ss and -40 C; their high\nthreshold keeps the channel weak, so the gates draw 0.3 pA\nfrom MI's drain with the pair open (0.6 um2 of strong\ninversion drew 20 pA)} 980 150 0 0 0.2 0.2 {}
 T {copies MID on VDET, so that no bias in the cell is referred to VDD} 980 40 0 0 0.2 0.2 {}

@@ -14,8 +14,8 @@ Each block's shortest bench runs once through `signoff sim` at each crossing of 
 | block | bench | figure | bound | source | ss_1v08_cold | ff_1v08_hot | ff_wcs | ss_bcs |
 |---|---|---|---|---|---|---|---|---|
 | ref | startup | iref_ratio | 0.9 to 1.1 | row startup | 1 pass | 1 pass | 1.001 pass | 1 pass |
-| inj | inj_rout | rout_mi* | at least 250 | Architecture, summing node | 1003 pass | 1672 pass | 1683 pass | 737.9 pass |
-| inj | inj_rout | rout_ms* | at least 250 | Architecture, summing node | 637.8 pass | 456.4 pass | 436.2 pass | 619 pass |
+| inj | inj_rout | rout_mi* | at least 250 | Architecture, summing node | 1833 pass | 1219 pass | 1187 pass | 1784 pass |
+| inj | inj_rout | rout_ms* | at least 250 | Architecture, summing node | 297.5 pass | 378.4 pass | 372.7 pass | 302.8 pass |
 | opamp | opamp_ac | a0_db | at least 70 | Architecture, Budgets | 94.57 pass | 75.04 pass | 75.48 pass | 94.14 pass |
 | opamp | opamp_ac | ugf_hz | 1e+06 to 2e+06 | Architecture, Budgets | 1.585e+06 pass | 1.41e+06 pass | 1.196e+06 pass | 1.836e+06 pass |
 | opamp | opamp_ac | pm_int_deg | at least 50 | row phase_margin | 93.95 pass | 86.78 pass | 86.28 pass | 91.07 pass |
@@ -24,7 +24,7 @@ Each block's shortest bench runs once through `signoff sim` at each crossing of 
 | cbank | cbank_codes | step_max_pct | at most 1.5 | monotonic codes near 1 % a step | 0.9997 pass | 0.9997 pass | 0.9973 pass | 1.003 pass |
 | switches | switches_ron | ron_rst_kohm | at most 50 | reset settling, switches design | 37.6 pass | 17.82 pass | 9.055 pass | 37.6 pass |
 | shf | shf_track | settle_1us_abs_mv | at most 0.4 | 0.1 % of full scale 1 us after the hold | 0.0011 pass | 0.0005 pass | 0.0021 pass | 0.0007 pass |
-| cclamp and column | frame | signal_v | 0.252 to 0.348 | row function_corners | 0.3037 pass | 0.3016 pass | 0.2746 pass | 0.337 pass |
+| cclamp and column | frame | signal_v | 0.252 to 0.348 | row function_corners | 0.3036 pass | 0.3018 pass | 0.2735 pass | 0.3368 pass |
 
 ## Misses
 

@@ -67,15 +67,15 @@ VDET, VS, VREF, VRST and VGI are shared by all columns, and VGS, BOLA, BOLS and 
 
 ## Bias pins
 
-VGS is each column's own pin, because the mismatch of the injection and skimming devices leaves each column a dark current of its own with VGI and VGS at the nominal null. The nominal VGS is the null that the frame bench's bias search prints (vgs_v) in the signoff run of the results table. The dark bench gives the spread of the dark current over 30 mismatch samples, and the sensitivity bench the current that each pin moves at S (`signoff sim signoff/throic.toml dark --corner CORNER --samples 30` and `signoff sim signoff/throic.toml sensitivity --corner CORNER`, extracted core, reference, injection cell and follower from their schematics, at the merge of these benches).
+VGS is each column's own pin, because the mismatch of the injection and skimming devices leaves each column a dark current of its own with VGI and VGS at the nominal null. The nominal VGS is the null that the frame bench's bias search prints (vgs_v) in the signoff run of the results table. The dark bench gives the spread of the dark current over 30 mismatch samples, and the sensitivity bench the current that each pin moves at S (`signoff sim signoff/throic.toml dark --corner CORNER --samples 30` and `signoff sim signoff/throic.toml sensitivity --corner CORNER`, extracted core, reference, injection cell and follower from their schematics, runs of 2026-12-24 on the injection cell with MIB's series pair and the follower MSF).
 
 | corner | temperature (C) | nominal VGS (V) | dark current sigma (nA) | VGI, VGS, VDET (nA/mV) | noise limit of VGI, VGS, VDET (uV rms in 10 kHz) |
 |---|---|---|---|---|---|
-| tt | 27 | 0.758 | 2.33 | -5.20, -4.95, 4.95 | 5.85, 6.15, 6.14 |
-| ss_cold | -40 | 0.611 | not run | -1.58, -1.63, 1.63 | 19.3, 18.7, 18.7 |
-| ff_hot | 125 | 0.807 | 12.0 | -24.7, -20.0, 20.0 | 1.23, 1.52, 1.52 |
+| tt | 27 | 0.758 | 2.29 | -5.20, -4.78, 4.78 | 5.85, 6.37, 6.37 |
+| ss_cold | -40 | 0.611 | not run | -1.58, -1.59, 1.59 | 19.3, 19.1, 19.1 |
+| ff_hot | 125 | 0.807 | 12.7 | -24.7, -19.1, 19.1 | 1.23, 1.59, 1.59 |
 
-Four sigma of the dark current needs 1.9 mV of VGS either side of the nominal null at tt and 2.4 mV at ff_hot, so the camera's VGS needs 2.5 mV either side of the null for mismatch. The nulls in the table are those of the three corners. The null follows VDET one for one and falls as the die warms, so the camera's VGS range must cover the null over its own supply and temperature range, which is wider than the span of these three corners. A residual within 1 % of full scale (78 pA) needs a VGS step of at most 7.8 uV at 125 C and 32 uV at 27 C. A noise limit is the white noise at the pin that makes up 10 % of the readout noise row's variance. VDET reaches S through the blind bolometer, so it needs as quiet a source as VGS.
+Four sigma of the dark current needs 1.9 mV of VGS either side of the nominal null at tt and 2.7 mV at ff_hot, so the camera's VGS needs 2.7 mV either side of the null for mismatch. The nulls in the table are those of the three corners. The null follows VDET one for one and falls as the die warms, so the camera's VGS range must cover the null over its own supply and temperature range, which is wider than the span of these three corners. A residual within 1 % of full scale (78 pA) needs a VGS step of at most 8.2 uV at 125 C and 33 uV at 27 C. A noise limit is the white noise at the pin that makes up 10 % of the readout noise row's variance. VDET reaches S through the blind bolometer, so it needs as quiet a source as VGS.
 
 ## Phase timing
 
@@ -137,8 +137,6 @@ Figures from the signoff run of .ci/run on a clean clone on 2026-12-23 at commit
 | line_memory | at most 0.3 | mV | 0.0303 to 0.0399 (3 points) | 0.1288 to 0.1583 (3 points) | 0.0212 to 0.0294 (3 points) | memory bench, code 0, 16, 31 | extracted core | met |
 <!-- end of datasheet results -->
 
-The leakage row is not met at ff, 125 C and 1.08 V, where the leak bench reads 28.11 pA, and it stands in signoff/pending. The failure note Leakage of the open injection cell at low supply gives the split of that current and the three changes that were tried.
-
 ## Records
 
 Runs too long for CI are made by `make records` (tools/records.py), which writes each figure with its command, view and result in doc/records.md. The plots below are generated from those records by tools/plots.py in the same make target. doc/records.md names the commit that its records were made at.
@@ -194,8 +192,8 @@ The column's supply current is budgeted as 0.5 uA for the reference, 3.0 uA for 
 
 | corner | power (uW) | of which from VDET (uW) |
 |---|---|---|
-| ss_cold | 3.91 | 0.40 |
-| ff_hot | 15.35 | 1.65 |
+| ss_cold | 3.97 | 0.46 |
+| ff_hot | 15.47 | 1.77 |
 
 ## Overrange
 

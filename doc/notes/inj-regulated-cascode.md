@@ -15,9 +15,9 @@ The halo-implanted lv NMOS keeps an Early voltage of about 4 V even at L = 10 um
 
 ## Design
 
-The sizes and ports below are those of today's cell; the results further down are those of the first regulated cell, with MIP on VDD and MSB on VDD. The booster supplies are in their own note.
+The sizes and ports below are those of today's cell; the results further down are those of the first regulated cell, with MIP on VDD and MSB on VDD. The booster supplies and the open-pair leakage of today's cell are in their own notes.
 
-S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate is set by a one-transistor booster. The booster senses the inner node and holds it at its own gate-source voltage, so the cascode's gain is multiplied by the booster's. MIB is fed from the reference's PB through MIP, and MSB is loaded by MSN from NB. MS and its cascode MSC share one n-well tied to BOLS, so no well at VDD touches S. MC stays as the calibration sink from S to CAL.
+S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate is set by a one-transistor booster. The booster senses the inner node and holds it at a gate-source voltage of its own, so the cascode's gain is multiplied by the booster's. MIB, two devices in series, is fed from VDET through MIP. MSB senses MS's drain through the NMOS follower MSF and is loaded by MSN from NB. MS and its cascode MSC share one n-well tied to BOLS, so no well at VDD touches S. MC stays as the calibration sink from S to CAL.
 
 | port | function |
 |---|---|
@@ -34,18 +34,20 @@ S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate i
 |---|---|---|
 | MI | 20 / 10, 2 fingers | 200 um2 for 1/f noise |
 | MIC | 2 / 1 | narrow drain on S, L = 1 um for gain |
-| MIB | 0.15 / 4 | sets MI's drain level, small gate on the island |
+| MIB, MIB2 | 1 / 0.13 each, in series | set MI's drain level; the high threshold at minimum length keeps their channels weak, so their gates draw little from the island |
 | MIP | 10 / 8 | copies MID on VDET |
 | MID | 10 / 8 | diode of the booster's mirror, matches MIP |
 | MIN | 7 / 8 | 7/8 of a reference unit from NB |
 | MS | 12.65 / 6.32, 2 fingers | 80 um2 for 1/f noise, W/L = 2 for its headroom at 125 C |
 | MSC | 4 / 0.25 | narrow drain on S, low source-gate voltage despite its back bias |
-| MSB | 1 / 0.5 | low source-gate voltage with 0.5 um2 of gate on the island |
+| MSB | 0.4 / 3 | with MSF's shift, leaves room for MS at 125 C and for MSC at -40 C |
+| MSF | 0.5 / 1 | follower from MS's drain, so that MSB's gate current stays off the island |
+| MSFN | 3 / 8 | MSF's sink, about 0.07 uA from NB |
 | MSN | 9 / 8 | about 0.2 uA from NB |
 | MC | 1 / 1 | little capacitance and leakage on S |
 | CWS | 30 fF | estimated wire load of S |
 
-Two effects set the sizes beyond the plan. The p+ drain of MSC in the BOLS well behaves like a conductance of about 110 pS per micrometre of width at ff, 125 C, in parallel with the regulated path. An 80 um wide MSC held the MS path to 150 MOhm, so MSC is 4 um wide and short enough to keep its source-gate voltage low under its back bias. The lv devices also leak through their gates at ff, 125 C (about 6 pA/um2 for an NMOS at 0.3 V in inversion), so the booster gates that sit on the islands are kept below 1 um2.
+Two effects set the sizes beyond the plan. The p+ drain of MSC in the BOLS well behaves like a conductance of about 110 pS per micrometre of width at ff, 125 C, in parallel with the regulated path. An 80 um wide MSC held the MS path to 150 MOhm, so MSC is 4 um wide and short enough to keep its source-gate voltage low under its back bias. The lv devices also leak through their gates at ff, 125 C (about 6 pA/um2 for an NMOS at 0.3 V in inversion), so the only booster gates on the islands are MIB's pair, in weak inversion, and the follower MSF.
 
 The kit's PSP model gives wide single-finger devices a markedly higher threshold than the same width split into fingers of up to 10 um. Keep fingers at or below 10 um when resizing.
 

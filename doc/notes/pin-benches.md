@@ -10,10 +10,12 @@ signoff runs samples of a bench without a row with `signoff sim signoff/throic.t
 
 | corner | temperature (C) | nominal VGI (V) | nominal VGS (V) | mean (nA) | sigma (nA) | lowest (nA) | highest (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 0.2136 | 0.7674 | -0.71 | 2.33 | -4.89 | 5.08 |
-| ff_hot | 125 | 0.2317 | 0.8335 | -3.01 | 12.03 | -24.29 | 28.98 |
+| tt | 27 | 0.2130 | 0.7571 | -0.79 | 2.29 | -5.43 | 3.53 |
+| ff_hot | 125 | 0.2327 | 0.8094 | -3.60 | 12.73 | -31.30 | 16.82 |
 
-Thirty samples at each corner, `signoff sim signoff/throic.toml dark --corner CORNER --samples 30`, schematic ref, inj and shf with the drawn core extracted. Each sample's dark_na is in the command.log of its folder, and the sigma is taken over the 30 with n - 1. The Review of the built column gives 1.95 nA at tt over 16 draws (row B-3). A sigma from 16 draws has a standard error of about 18 %, so the two agree.
+Thirty samples at each corner, `signoff sim signoff/throic.toml dark --corner CORNER --samples 30`, schematic ref, inj and shf with the drawn core extracted. Each sample's dark_na is in the command.log of its folder, and the sigma is taken over the 30 with n - 1. The Review of the built column gives 1.95 nA at tt over 16 draws (row B-3). A sigma from 16 draws has a standard error of about 18 %, so the two agree. The figures are those of the injection cell with MIB's series pair and the follower MSF (Leakage of the open injection cell at low supply).
+
+The bias search of the first run reads the net current into S from a bench-only DC path from S to VS, which the dark deck lacked after the search moved to that path. The search then found no current to read and every run stopped. benches/dark.py now adds the path and the one from OUT to X to the search deck only, because in the held deck they would take part of the current that VS carries.
 
 ## Sensitivity
 
@@ -27,8 +29,8 @@ Schematic ref, inj and shf with the drawn op-amp, bank, clamp capacitor and swit
 
 | corner | temperature (C) | VGI (nA/mV) | VGS (nA/mV) | VDET (nA/mV) | VGI limit (uV rms) | VGS limit (uV rms) | VDET limit (uV rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | -5.198 | -4.952 | 4.952 | 5.85 | 6.15 | 6.14 |
-| ss_cold | -40 | -1.579 | -1.627 | 1.627 | 19.3 | 18.7 | 18.7 |
-| ff_hot | 125 | -24.73 | -19.96 | 19.98 | 1.23 | 1.52 | 1.52 |
+| tt | 27 | -5.202 | -4.779 | 4.776 | 5.85 | 6.37 | 6.37 |
+| ss_cold | -40 | -1.581 | -1.593 | 1.592 | 19.3 | 19.1 | 19.1 |
+| ff_hot | 125 | -24.67 | -19.11 | 19.07 | 1.23 | 1.59 | 1.59 |
 
 VGI and VGS agree with the DC run at tt in the Review of the built column (row B-3). The three pins are hardest at ff_hot, where the bolometers carry the most current, and VDET needs as quiet a source as VGS because it reaches S through the blind bolometer with the same conductance.
