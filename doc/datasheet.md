@@ -161,7 +161,7 @@ doc/transimpedance_temperature.png shows the model's transimpedance after the tr
 
 ![readout noise over temperature](noise_temperature.png)
 
-doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. Each estimate integrates .noise from 0.1 Hz, the reciprocal of the 10 s of frames over which a camera's temporal noise is recorded. The estimates lie between 16,150 and 19,450 e- rms, below the 30,000 e- rms limit, and meet the stretch goal of 20,000 e- rms at 27 C at every corner.
+doc/noise_temperature.png shows the noise bench at each corner at -40, 0, 27, 85 and 125 C on the extracted core. ngspice has no periodic noise analysis, so each point is an estimate from .noise in the integrating state, weighted by the 50 us window, plus the kT/C of the sampling switches. Each estimate integrates .noise from 0.1 Hz, the reciprocal of the 10 s of frames over which a camera's temporal noise is recorded. The estimates lie between 16,160 and 19,340 e- rms, below the 30,000 e- rms limit, and meet the stretch goal of 20,000 e- rms at 27 C at every corner.
 
 ## Trim
 
