@@ -15,7 +15,7 @@ The halo-implanted lv NMOS keeps an Early voltage of about 4 V even at L = 10 um
 
 ## Design
 
-The sizes and ports below are those of today's cell; the results further down are those of the first regulated cell, with MIP on VDD and MSB on VDD. The booster supplies and the open-pair leakage of today's cell are in their own notes.
+The sizes and ports below are those of today's cell. The results further down are those of the first regulated cell, with MIP on VDD and MSB on VDD. The booster supplies and the open-pair leakage of today's cell are in their own notes.
 
 S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate is set by a one-transistor booster. The booster senses the inner node and holds it at a gate-source voltage of its own, so the cascode's gain is multiplied by the booster's. MIB, two devices in series, is fed from VDET through MIP. MSB senses MS's drain through the NMOS follower MSF and is loaded by MSN from NB. MS and its cascode MSC share one n-well tied to BOLS, so no well at VDD touches S. MC stays as the calibration sink from S to CAL.
 
@@ -34,7 +34,7 @@ S now sits at VS = 0.60 V. MI and MS each drive S through a cascode whose gate i
 |---|---|---|
 | MI | 20 / 10, 2 fingers | 200 um2 for 1/f noise |
 | MIC | 2 / 1 | narrow drain on S, L = 1 um for gain |
-| MIB, MIB2 | 1 / 0.13 each, in series | set MI's drain level; the high threshold at minimum length keeps their channels weak, so their gates draw little from the island |
+| MIB, MIB2 | 1 / 0.13 each, in series | set MI's drain level, and the high threshold at minimum length keeps their channels weak, so their gates draw little from the island |
 | MIP | 10 / 8 | copies MID on VDET |
 | MID | 10 / 8 | diode of the booster's mirror, matches MIP |
 | MIN | 7 / 8 | 7/8 of a reference unit from NB |

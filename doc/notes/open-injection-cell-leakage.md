@@ -27,11 +27,11 @@ Both boosters lose the gate that loaded an island, and keep MI's and MS's drains
 
 | change | reason |
 |---|---|
-| MIB is two NMOS of 1 / 0.13 um in series, both gates on MI's drain | at minimum length the threshold is high, so the channel stays weak and the two gates draw 0.3 pA with the pair open; the pair holds MI's drain at 0.27 V at ff and 125 C and 0.49 V at ss and -40 C |
-| MSF, an NMOS follower of 0.5 / 1 um from MS's drain, with MSFN (3 / 8 um from NB) as its sink, drives MSB's gate | MSB's gate current lands on MSF's source; MSF's own gate passes 0.1 to 0.5 pA between VDET and MS's drain |
-| MSB is 0.4 / 3 um | with MSF's shift it leaves MS 263 to 285 mV at 125 C and MSC 284 to 289 mV at -40 C, against 223 and 45 mV before |
+| MIB is two NMOS of 1 / 0.13 um in series, both gates on MI's drain | At minimum length the threshold is high, so the channel stays weak and the two gates draw 0.3 pA with the pair open. The pair holds MI's drain at 0.27 V at ff and 125 C and 0.49 V at ss and -40 C. |
+| MSF, an NMOS follower of 0.5 / 1 um from MS's drain, with MSFN (3 / 8 um from NB) as its sink, drives MSB's gate | MSB's gate current lands on MSF's source. MSF's own gate passes 0.1 to 0.5 pA between VDET and MS's drain. |
+| MSB is 0.4 / 3 um | With MSF's shift it leaves MS 263 to 285 mV at 125 C and MSC 284 to 289 mV at -40 C, against 223 and 45 mV before. |
 
-With the pair open the same deck now finds the injection island at 0.32 V drawing 17.3 to 17.5 pA, most of it MI's own gate and junctions, and the skimming side returning 1.2, 14.2 and 24.7 pA at 1.08, 1.20 and 1.32 V. MSC's gate still rails to VDET and MS's gate still follows the null, so the row is met by the smaller sum and not by a balance that moves with VDET alone.
+With the pair open the same deck now finds the injection island at 0.32 V drawing 17.3 to 17.5 pA, most of it MI's own gate and junctions, and the skimming side returning 1.2, 14.2 and 24.7 pA at 1.08, 1.20 and 1.32 V. MSC's gate still rails to VDET and MS's gate still follows the null, so the net current still swings with VDET, from 16.0 pA out of S at 1.08 V to 7.2 pA into it at 1.32 V, now within the row at both ends.
 
 ## Changes tried and not kept
 
@@ -49,7 +49,7 @@ A narrower MSC lowered the MS path at 125 C and 1.08 V (354 MOhm at 2 um), and a
 
 ## Results
 
-The leakage figures are from the leak bench on the extracted core with the cell's schematic. The path figures are from `signoff sim signoff/throic.toml inj_rout --schematic` at 125 C and 1.08 V on each corner's process. The transimpedance is the tz bench at the three corners over -40 and 125 C and 1.08 and 1.32 V.
+The leakage figures are from the leak bench on the extracted core with the cell's schematic. The path figures are from `signoff sim signoff/throic.toml inj_rout --schematic` at 125 C and 1.08 V on each corner's process. The transimpedance is the tz bench at the three corners over -40 and 125 C and 1.08 and 1.32 V. The leakage at 1.08 V before and at 1.20 V after come from `signoff sim` of the leak bench. The other leakage and transimpedance figures and the rows below them come from the clean-clone signoff runs at fe75991 (before) and 42f71bf (after).
 
 | figure | before | after |
 |---|---|---|
@@ -60,5 +60,11 @@ The leakage figures are from the leak bench on the extracted core with the cell'
 | MS path at ss and ff (MOhm) | 650 and 481 | 288 and 378 |
 | at S at ss and ff (MOhm) | 424 and 369 | 249 and 288 |
 | transimpedance, lowest (mV/nA) | 36.991 at ff_hot | 36.994 at ss_cold, 125 C, 1.32 V |
+| offset sigma at tt, 30 samples (mV) | 0.50 | 0.85 |
+| supply rejection, worst corner (nA/V) | 1.56 at tt | 1.15 at ss_cold |
+| noise at 125 C (e- rms) | 18,629 to 19,446 | 18,517 to 19,339 |
+| power at tt (uW) | 6.85 | 6.92 |
+
+The offset row's sigma rose from 0.50 to 0.85 mV. The same bench with MIB back at 0.15 / 4 um and the new skimming booster reads 0.73 mV (`signoff sim signoff/throic.toml offset --corner tt --samples 30` with the netlist edited), so both changes add to it, and the row keeps 57 % of its 2 mV. The cause within the cell was not traced.
 
 Twenty-one mismatch draws of the cell at ss (scratch deck on mos_ss_mismatch) put MI's drain at -40 C between 0.470 and 0.503 V. After a 10 mV step of S, MI's and MS's drains settle to within 5 uV in at most 0.21 us at the three corners at 125 and -40 C and 1.08 V (scratch transient).
